@@ -1,0 +1,77 @@
+# ==============================================================================
+# Makefile  builds the netlists, logic and tests of moclatch
+# ==============================================================================
+
+SHELL   := bash
+XSCHEM  ?= xschem
+TCLSH   ?= tclsh
+BUILD   := build
+LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+
+BENCH_INC := $(BUILD)/bench/macro_pattern.inc
+
+.PHONY: all netlists logic benches test clean
+.NOTPARALLEL:
+all: netlists logic benches
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+# xschem writes its top cell with .subckt commented out; the sign-off tool and
+# the benches read it back as a subcircuit. Its exit code is 10 on some clean
+# schematics, so the netlist itself is checked instead.
+netlists: $(NETLIST)
+
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	cd xschem && $(XSCHEM) --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) -N $(@F) $(notdir $<) > $(abspath $(@D))/$*.log 2>&1 < /dev/null || true
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING\|FLOATING' $@ >&2 || { echo "$@ has a missing symbol or a floating pin" >&2; rm -f $@; exit 1; }
+
+-include rtl/logic.mk
+
+# ------------------------------------------------------------------------------
+# Bench stimulus
+# ------------------------------------------------------------------------------
+
+benches: $(BENCH_INC)
+
+# CI writes and reads the critical row 15, which holds the one cell of the
+# critical column that CI checks; macro-full types out all 16 rows for the
+# record run, which takes several times as long.
+MACRO_ROWS ?= 15
+
+$(BUILD)/bench/macro_pattern.inc: benches/macro_pattern.tcl Makefile
+	@mkdir -p $(@D)
+	$(TCLSH) $< $@ $(MACRO_ROWS)
+
+.PHONY: macro-full
+macro-full:
+	rm -f $(BENCH_INC)
+	$(MAKE) MACRO_ROWS="" $(BENCH_INC)
+	signoff sim signoff/moclatch.toml macro --corner tt
+	rm -f $(BENCH_INC)
+
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test:
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Device table
+# ------------------------------------------------------------------------------
+
+.PHONY: devices
+devices:
+	@mkdir -p $(BUILD)/devices
+	$(TCLSH) scripts/devices.tcl $(BUILD)/devices > $(BUILD)/devices/table.txt
+	cat $(BUILD)/devices/table.txt

@@ -1,0 +1,182 @@
+* moclatch read bench: reads of 0 and 1 on the critical row, other cells all 0 or all 1
+
+.include ../spice/column.spice
+.include ../build/logic/pulse_timer.spice
+
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Shared blocks, enabled from the start
+* ------------------------------------------------------------------------------
+* The generators start from their operating point, so the bench spends no
+* time on their wake-up, which the wake bench covers.
+
+xvbl  vdd vbl ibw ibr vdd 0 vbl_gen
+xvwl  vdd vbl vrd ibw vwl vdd 0 vwl_gen
+xbias vdd ibr vrd vpc vbi vbp vdd 0 sense_bias
+xfoot vdd vssa vdd 0 array_foot
+xpor  rset vssa refset rst_n vdd 0 por
+
+* ------------------------------------------------------------------------------
+* Timing: one read of the kit-cell pulse timer
+* ------------------------------------------------------------------------------
+* The timer and its buffers are powered from vddl, which rises in the first
+* 2 ns, so the operating point is solved with the kit flops unpowered.
+
+vddl vddl 0 pwl(0 0 2n {vdd})
+
+vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
+rclk clk_src clk 100
+vreq req_src 0 {vdd}
+rreq req_src req 100
+vwen wen_src 0 {vdd}
+rwen wen_src wen 100
+vrst rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
+rrst rst_src rst 100
+xtimer vddl 0 clk rst req wen read_pulse equalize_pulse row_pulse reference_pulse
++ word_pulse sense_pulse stop_pulse write_pulse pulse_timer
+
+* output buffers as in the logic
+xbrd rd_en read_pulse vddl 0 sg13g2_buf_4
+xbeq eqs equalize_pulse vddl 0 sg13g2_buf_4
+xbrw rw_en row_pulse vddl 0 sg13g2_buf_4
+xbrf ref_en reference_pulse vddl 0 sg13g2_buf_4
+xbsa sae sense_pulse vddl 0 sg13g2_buf_4
+xbwr wr_en write_pulse vddl 0 sg13g2_buf_4
+xbwe w_en word_pulse vddl 0 sg13g2_buf_4
+xbst rset stop_pulse vddl 0 sg13g2_buf_1
+
+* critical row and REF drivers; the row also carries one lumped row of cells
+xrow vdd rw_en w_en vwl vssa WLRW15 WLW15 vdd 0 wl_driver
+xref vdd ref_en 0 vwl vssa ref refw vdd 0 wl_driver
+xrowload vdd vdd WLRW15 WLW15 vdd 0 array_load
+xwrw WLRW15 0 cparasitic c=15f
+xww  WLW15 0 cparasitic c=15f
+xwref ref 0 cparasitic c=15f
+
+* ------------------------------------------------------------------------------
+* Four columns: 0 on zeros, 0 on ones, 1 on zeros, 1 on ones
+* ------------------------------------------------------------------------------
+xa WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
++ WLW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
++ ref refset 0 wr_en rd_en eqs sae vbi vbp vpc vbl qa vdd 0 column
+xcqa qa 0 cap_cmim w=4u l=4u
+xb WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
++ WLW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
++ ref refset 0 wr_en rd_en eqs sae vbi vbp vpc vbl qb vdd 0 column
+xcqb qb 0 cap_cmim w=4u l=4u
+xc WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
++ WLW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
++ ref refset 0 wr_en rd_en eqs sae vbi vbp vpc vbl qc vdd 0 column
+xcqc qc 0 cap_cmim w=4u l=4u
+xd WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
++ WLW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
++ ref refset 0 wr_en rd_en eqs sae vbi vbp vpc vbl qd vdd 0 column
+xcqd qd 0 cap_cmim w=4u l=4u
+
+* cell states, and each output latch holding the other value
+.ic v(xa.xc15.dn)=0 v(xa.xc15.dnb)={vdd}
+.ic v(xa.xc0.dn)=0 v(xa.xc0.dnb)={vdd}
+.ic v(xa.xc1.dn)=0 v(xa.xc1.dnb)={vdd}
+.ic v(xa.xc2.dn)=0 v(xa.xc2.dnb)={vdd}
+.ic v(xa.xc3.dn)=0 v(xa.xc3.dnb)={vdd}
+.ic v(xa.xc4.dn)=0 v(xa.xc4.dnb)={vdd}
+.ic v(xa.xc5.dn)=0 v(xa.xc5.dnb)={vdd}
+.ic v(xa.xc6.dn)=0 v(xa.xc6.dnb)={vdd}
+.ic v(xa.xc7.dn)=0 v(xa.xc7.dnb)={vdd}
+.ic v(xa.xc8.dn)=0 v(xa.xc8.dnb)={vdd}
+.ic v(xa.xc9.dn)=0 v(xa.xc9.dnb)={vdd}
+.ic v(xa.xc10.dn)=0 v(xa.xc10.dnb)={vdd}
+.ic v(xa.xc11.dn)=0 v(xa.xc11.dnb)={vdd}
+.ic v(xa.xc12.dn)=0 v(xa.xc12.dnb)={vdd}
+.ic v(xa.xc13.dn)=0 v(xa.xc13.dnb)={vdd}
+.ic v(xa.xc14.dn)=0 v(xa.xc14.dnb)={vdd}
+.ic v(xa.xref.dnb)={vdd} v(xa.xref.dn)=0
+.ic v(xa.xvsa.qi)={vdd} v(xa.xvsa.qib)=0
+.ic v(xb.xc15.dn)=0 v(xb.xc15.dnb)={vdd}
+.ic v(xb.xc0.dn)={vdd} v(xb.xc0.dnb)=0
+.ic v(xb.xc1.dn)={vdd} v(xb.xc1.dnb)=0
+.ic v(xb.xc2.dn)={vdd} v(xb.xc2.dnb)=0
+.ic v(xb.xc3.dn)={vdd} v(xb.xc3.dnb)=0
+.ic v(xb.xc4.dn)={vdd} v(xb.xc4.dnb)=0
+.ic v(xb.xc5.dn)={vdd} v(xb.xc5.dnb)=0
+.ic v(xb.xc6.dn)={vdd} v(xb.xc6.dnb)=0
+.ic v(xb.xc7.dn)={vdd} v(xb.xc7.dnb)=0
+.ic v(xb.xc8.dn)={vdd} v(xb.xc8.dnb)=0
+.ic v(xb.xc9.dn)={vdd} v(xb.xc9.dnb)=0
+.ic v(xb.xc10.dn)={vdd} v(xb.xc10.dnb)=0
+.ic v(xb.xc11.dn)={vdd} v(xb.xc11.dnb)=0
+.ic v(xb.xc12.dn)={vdd} v(xb.xc12.dnb)=0
+.ic v(xb.xc13.dn)={vdd} v(xb.xc13.dnb)=0
+.ic v(xb.xc14.dn)={vdd} v(xb.xc14.dnb)=0
+.ic v(xb.xref.dnb)={vdd} v(xb.xref.dn)=0
+.ic v(xb.xvsa.qi)={vdd} v(xb.xvsa.qib)=0
+.ic v(xc.xc15.dn)={vdd} v(xc.xc15.dnb)=0
+.ic v(xc.xc0.dn)=0 v(xc.xc0.dnb)={vdd}
+.ic v(xc.xc1.dn)=0 v(xc.xc1.dnb)={vdd}
+.ic v(xc.xc2.dn)=0 v(xc.xc2.dnb)={vdd}
+.ic v(xc.xc3.dn)=0 v(xc.xc3.dnb)={vdd}
+.ic v(xc.xc4.dn)=0 v(xc.xc4.dnb)={vdd}
+.ic v(xc.xc5.dn)=0 v(xc.xc5.dnb)={vdd}
+.ic v(xc.xc6.dn)=0 v(xc.xc6.dnb)={vdd}
+.ic v(xc.xc7.dn)=0 v(xc.xc7.dnb)={vdd}
+.ic v(xc.xc8.dn)=0 v(xc.xc8.dnb)={vdd}
+.ic v(xc.xc9.dn)=0 v(xc.xc9.dnb)={vdd}
+.ic v(xc.xc10.dn)=0 v(xc.xc10.dnb)={vdd}
+.ic v(xc.xc11.dn)=0 v(xc.xc11.dnb)={vdd}
+.ic v(xc.xc12.dn)=0 v(xc.xc12.dnb)={vdd}
+.ic v(xc.xc13.dn)=0 v(xc.xc13.dnb)={vdd}
+.ic v(xc.xc14.dn)=0 v(xc.xc14.dnb)={vdd}
+.ic v(xc.xref.dnb)={vdd} v(xc.xref.dn)=0
+.ic v(xc.xvsa.qi)=0 v(xc.xvsa.qib)={vdd}
+.ic v(xd.xc15.dn)={vdd} v(xd.xc15.dnb)=0
+.ic v(xd.xc0.dn)={vdd} v(xd.xc0.dnb)=0
+.ic v(xd.xc1.dn)={vdd} v(xd.xc1.dnb)=0
+.ic v(xd.xc2.dn)={vdd} v(xd.xc2.dnb)=0
+.ic v(xd.xc3.dn)={vdd} v(xd.xc3.dnb)=0
+.ic v(xd.xc4.dn)={vdd} v(xd.xc4.dnb)=0
+.ic v(xd.xc5.dn)={vdd} v(xd.xc5.dnb)=0
+.ic v(xd.xc6.dn)={vdd} v(xd.xc6.dnb)=0
+.ic v(xd.xc7.dn)={vdd} v(xd.xc7.dnb)=0
+.ic v(xd.xc8.dn)={vdd} v(xd.xc8.dnb)=0
+.ic v(xd.xc9.dn)={vdd} v(xd.xc9.dnb)=0
+.ic v(xd.xc10.dn)={vdd} v(xd.xc10.dnb)=0
+.ic v(xd.xc11.dn)={vdd} v(xd.xc11.dnb)=0
+.ic v(xd.xc12.dn)={vdd} v(xd.xc12.dnb)=0
+.ic v(xd.xc13.dn)={vdd} v(xd.xc13.dnb)=0
+.ic v(xd.xc14.dn)={vdd} v(xd.xc14.dnb)=0
+.ic v(xd.xref.dnb)={vdd} v(xd.xref.dn)=0
+.ic v(xd.xvsa.qi)=0 v(xd.xvsa.qib)={vdd}
+
+.tran 20p 20n 0 0.5n
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+.meas tran t_wl when v(WLRW15)='vdd/8' rise=1
+.meas tran t_sae when v(sae)='vdd/2' rise=1 td=4n
+.meas tran t_a when v(qa)='vdd/2' fall=1
+.meas tran cso_a find v(xa.cso) when v(sae)='vdd/10' rise=1 td=4n
+.meas tran csob_a find v(xa.csob) when v(sae)='vdd/10' rise=1 td=4n
+.meas tran q_a find v(qa) at=19.5n
+.meas tran t_b when v(qb)='vdd/2' fall=1
+.meas tran cso_b find v(xb.cso) when v(sae)='vdd/10' rise=1 td=4n
+.meas tran csob_b find v(xb.csob) when v(sae)='vdd/10' rise=1 td=4n
+.meas tran q_b find v(qb) at=19.5n
+.meas tran t_c when v(qc)='vdd/2' rise=1
+.meas tran cso_c find v(xc.cso) when v(sae)='vdd/10' rise=1 td=4n
+.meas tran csob_c find v(xc.csob) when v(sae)='vdd/10' rise=1 td=4n
+.meas tran q_c find v(qc) at=19.5n
+.meas tran t_d when v(qd)='vdd/2' rise=1
+.meas tran cso_d find v(xd.cso) when v(sae)='vdd/10' rise=1 td=4n
+.meas tran csob_d find v(xd.csob) when v(sae)='vdd/10' rise=1 td=4n
+.meas tran q_d find v(qd) at=19.5n
+.meas tran access_ns param='max(max(t_a,t_b),max(t_c,t_d))*1e9-t_wl*1e9'
+.meas tran read_errors param='(q_a>vdd/2)+(q_b>vdd/2)+(q_c<vdd/2)+(q_d<vdd/2)'
+.meas tran sense0_mv param='min(csob_a-cso_a,csob_b-cso_b)*1e3'
+.meas tran sense1_mv param='min(cso_c-csob_c,cso_d-csob_d)*1e3'
+.meas tran sense_mv param='min(sense0_mv,sense1_mv)'
+
+.end

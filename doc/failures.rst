@@ -1,0 +1,115 @@
+.. ==============================================================================
+.. failures.rst  design failures met, with cause and fix
+.. ==============================================================================
+
+1 Design failures
+=================
+
+Each entry below was met in simulation of the schematic during the first cut.
+Runs named here are ngspice runs of the project's benches or of scratch decks
+at the typical corner unless another corner is named.
+
+1.1 Sense amplifier
+-------------------
+
+**I0 source in triode.** With the read bitline 45 mV below VDD, the 35 uA I0
+source ran in triode, so up to half of the cell current came from it instead of
+the common-gate input and never reached CSO. The read level was moved to 8.3%
+below VDD by a replica loop in sense_bias (VBP is set until a copy of the
+bitline sits at that level), and vwl_gen takes the same level for its read
+replica.
+
+**Bitlines precharged to the wrong level.** Bitlines precharged to VDD, or to a
+buffered copy of the read level with a 13 mV offset, kept settling through the
+integration window. A bitline that carries 16 high cell nodes settles slowest,
+so a column of zeros read as 1 and a column of ones as 0 (issue of uniform
+data). The bitlines are now precharged from VPC, the replica bitline itself,
+which is the exact no-current read level.
+
+**Wordline coupling.** WL_RW and REF couple about 5 fC into the bitline through
+the channel of MN1 and the gate of MP2 of every cell that holds 0. With REF
+falling at T1 this charge came back only on the reference side, which read as
+a 1. WL_RW and REF now rise while EQ is still high, REF stays high to SAE, and
+the reference current is stopped at T1 by raising REFSET.
+
+**Equaliser too weak.** NMOS equaliser switches did not conduct with CSO near
+0.8 V at -40 C, and at 16 uA per mirror even transmission gates of 0.5 um left
+70 mV between CSO and CSOB. They are now 4 um transmission gates.
+
+**Current fed back through the inputs.** Pull-ups that held CSO, CSOB and the
+mirror gates at VDD outside reads drove current backwards through MP5 to MP8
+into the bitlines and lifted the read level rail by 70 mV. They were removed.
+
+**Bitline time constant.** With I0 at 16 times the bias current the residue of
+the wordline coupling on a loaded bitline still decided the read. I0 was
+doubled to about 70 uA at tt, which made all four reads of the read bench
+correct at tt, 27 C (read_errors 0, sense margin 23 mV).
+
+**Slow latch.** A PMOS-input latch with CSO near 0.6 V had not resolved after
+0.8 ns. The VSA is now an NMOS-input StrongARM latch.
+
+**Current memories.** A version that sampled each side's own bias current in
+NMOS memories removed the I0 mismatch but let CSO and CSOB drift to the rail
+within the window. It was abandoned for the cross-coupled mirrors.
+
+1.2 Cell and levels
+-------------------
+
+**Weak cell PMOS.** A 0.8 um x 0.3 um cell PMOS cut the coupling charge but
+slowed the recovery of the cell's high node so much that the reference signal
+arrived after SAE. The cell went back to 2 um x 0.6 um.
+
+**V_WL at the replica midpoint.** With V_WL halfway between the replica trip
+points the stability bench gave 62 mV of read and 114 mV of write stability,
+because the cell flips on both inverters. V_WL now sits 38% of the way from
+the write trip to the read trip (75 and 82 mV at tt, 1.08 V).
+
+**Slow write at ss.** The stability bench gives a flip time of 14.6 ns at ss,
+-40 C, against a 4.6 ns wordline pulse, so the write fails there. The write
+pulses were lengthened from 4 to 10 delay cells, which is enough at tt and ff.
+The slow corner is still open.
+
+1.3 Generators, standby and power-up
+------------------------------------
+
+**Standby current of 116 uA.** The read replicas of vwl_gen had no footer, and
+in standby the read level rail is held at VDD for the bitlines. Footers on
+both replica groups were added.
+
+**Slow wake.** The ota settles its 25 pF V_WL rail in 2 to 4 us. The macro
+bench stops the clock for 4 us after the first wake; the wake row is open.
+
+**Power detector spread.** Release of REFSET ranges from 0.64 to 1.08 V over
+corners and ramps, outside 0.6 to 1.0 V at ss and sf with a 1 us ramp.
+
+**Logic leakage.** The 140 kit cells of the logic leak 2.9 uA at ff, 105 C, and
+3.5 uA with the clock running into the clock gate, against a 3 uA limit for
+the whole macro.
+
+1.4 Benches and tools
+---------------------
+
+**Kit flops at the operating point.** Gmin and source stepping failed on
+decks with the kit flops powered. A 1 TOhm shunt on every node (rshunt) and a
+logic supply that rises in the first 2 ns of the read and column benches fixed
+it.
+
+**Buffer pins.** The kit buffers' pin order is X A VDD VSS; the first read
+bench wired them backwards and no pulse reached the column.
+
+**Time step.** A 100 ps transient step limited every macro run to 100 ps and
+made the first cycles take 10 minutes; the macro bench now sets a 2 ns limit.
+
+**xschem exit code.** xschem exits with code 10 on some clean schematics and on
+resistors whose w and l carry a unit suffix. The Makefile checks the written
+netlist instead, and resistor sizes are given in metres.
+
+**Logic netlists.** SPICE ignores case, so internal nets named like ports
+shorted buffer inputs to their outputs; Yosys reorders ports; a 5 ps output
+step slowed the logic bench threefold. Internal names are whole words, the
+port order is fixed in rtl/logic.mk, and the step is 100 ps.
+
+**Stability bench.** Ramps shorter than 100 us were not quasi-static at ss;
+the ramp is 1 ms. Singular-matrix warnings on the way to an operating point
+made 3 of 200 runs fail; they are no longer counted as errors, because a
+failed operating point is still caught.

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=EN dir=inout}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=VBL dir=inout}
+B 5 -82.5 7.5 -77.5 12.5 {name=VRD dir=inout}
+B 5 -82.5 27.5 -77.5 32.5 {name=IBW dir=inout}
+B 5 77.5 -32.5 82.5 -27.5 {name=VWL dir=inout}
+B 5 77.5 -12.5 82.5 -7.5 {name=VDD dir=inout}
+B 5 77.5 7.5 82.5 12.5 {name=VSS dir=inout}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+L 4 -80 -30 -60 -30 {}
+T {EN} -55 -35 0 0 0.15 0.15 {}
+L 4 -80 -10 -60 -10 {}
+T {VBL} -55 -15 0 0 0.15 0.15 {}
+L 4 -80 10 -60 10 {}
+T {VRD} -55 5 0 0 0.15 0.15 {}
+L 4 -80 30 -60 30 {}
+T {IBW} -55 25 0 0 0.15 0.15 {}
+L 4 60 -30 80 -30 {}
+T {VWL} 25 -35 0 0 0.15 0.15 {}
+L 4 60 -10 80 -10 {}
+T {VDD} 25 -15 0 0 0.15 0.15 {}
+L 4 60 10 80 10 {}
+T {VSS} 25 5 0 0 0.15 0.15 {}
+T {@symname} -30 -65 0 0 0.2 0.2 {}
+T {@name} -30 55 0 0 0.2 0.2 {}
