@@ -70,8 +70,8 @@ set stop [expr {$now + $period}]
 # ------------------------------------------------------------------------------
 # Sources
 # ------------------------------------------------------------------------------
-# Every pin is a PWL source behind 100 Ohm. Inputs change half a period after
-# the edge that sampled them.
+# Every pin is a PWL source behind 100 Ohm. The inputs of a cycle are set
+# half a period before the edge that samples them.
 
 proc level {high} { return [expr {$high ? "{vdd}" : "0"}] }
 
@@ -88,7 +88,7 @@ proc pin_points {values} {
     set last $first
     foreach value $values time $times {
         if {$value != $last} {
-            set at [expr {$time + $period / 2}]
+            set at [expr {$time - $period / 2}]
             lappend points [format %.6g $at] [level $last] [format %.6g [expr {$at + $edge}]] [level $value]
             set last $value
         }
