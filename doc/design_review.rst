@@ -8,7 +8,7 @@
 The table lists every finding raised against the plan, with the failing case,
 its severity, the fix taken or the reason for none, and the test or run that
 covers it. R1 to R11 came from the first review of the plan, C1 to C3 from the
-second, and N1 to N4 from simulation of the first cut. Where the covering run
+second, and N1 to N5 from simulation of the first cut. Where the covering run
 is not built yet, the item stands in signoff/pending.
 
 .. table:: Findings
@@ -52,4 +52,6 @@ is not built yet, the item stands in signoff/pending.
         once the read rail is held at VDD
    N4   Generators wake in 2 to 4 us, not 20 ns          serious   None yet: the macro bench pauses the clock       wake row, not built yet (pending)
                                                                    after the first wake
+   N5   Back-to-back accesses pull V_WL from 0.355 to    serious   None yet: the V_WL buffer must restore the rail  macro bench (pattern rows, pending)
+        0.300 V at tt, and the inverse write fails                 within the cycle
    ==== ================================================ ========= ================================================ ================================================

@@ -76,6 +76,13 @@ The slow corner is still open.
 in standby the read level rail is held at VDD for the bitlines. Footers on
 both replica groups were added.
 
+**V_WL droop under accesses.** Each wordline edge draws about 0.4 pC from
+the 25 pF V_WL rail, and the 1 MHz loop of its ota restores it over about a
+microsecond, so back-to-back accesses pull V_WL from 0.355 V to 0.300 V at
+tt. The write of the inverse checkerboard then fails in the macro bench
+(48 bit errors). No fix is in place yet; a faster buffer or a rail that is
+restored within the cycle is needed.
+
 **Slow wake.** The ota settles its 25 pF V_WL rail in 2 to 4 us. The macro
 bench stops the clock for 4 us after the first wake; the wake row is open.
 
@@ -113,3 +120,20 @@ port order is fixed in rtl/logic.mk, and the step is 100 ps.
 the ramp is 1 ms. Singular-matrix warnings on the way to an operating point
 made 3 of 200 runs fail; they are no longer counted as errors, because a
 failed operating point is still caught.
+
+**Macro bench inputs one edge late.** The pattern generator set each cycle's
+pins half a period after the edge that should sample them, so every access
+took the previous cycle's address and data, and the first wake cycle came
+after the 4 us pause instead of before it, with V_WL and V_BL still near
+0.15 V at the first access. The CI run of commit e9dda95 gave 25 to 56 bit
+errors from it. The inputs are now set half a period before their edge.
+
+**d_cosim time reversal.** At ff and 1.08 V the macro run stopped with "time
+reversal in Icarus Shim VPI": ngspice stepped back over a time point that
+Icarus had already passed. No work-around is in place yet.
+
+**CPU time.** The CI run of commit e9dda95 took 353 CPU-minutes against the
+200 of the CPU table: 168 for eight macro runs of about 21 minutes, 123 for
+111 read runs of about 67 s, and 56 for 1,000 stability runs. The macro bench
+in CI was cut to the critical row, and the full 16-row pattern is the make
+target macro-full, not run in this issue.

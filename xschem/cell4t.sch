@@ -7,7 +7,7 @@ E {}
 T {cell4t.sch  four-transistor CMOS latch cell} 0 -340 0 0 0.4 0.4 {}
 T {NMOS 2u x 0.85u: W x L near 1.7 um2 for 3 mV threshold sigma,
 and a long channel keeps Vt low at ss, -40 C for read current and write speed} 0 -290 0 0 0.25 0.25 {}
-T {PMOS 2u x 0.6u: strong enough to spread the two trip points by 160 mV at 1.08 V,
+T {PMOS 2u x 0.6u: strong enough to spread the two replica trip points that bound V_WL,
 long enough to hold standby leakage near 1.3 nA a cell at ff, 105 C} 0 -240 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -160 0 0 {name=p1 lab=BL}
 C {iopin.sym} 40 -140 0 0 {name=p2 lab=BLB}

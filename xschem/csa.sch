@@ -215,7 +215,7 @@ C {lab_pin.sym} 1020 1320 0 1 {name=l333 lab=FOOT}
 C {lab_pin.sym} 1020 1380 0 1 {name=l334 lab=VSS}
 C {lab_pin.sym} 980 1350 0 0 {name=l335 lab=RD_EN}
 C {lab_pin.sym} 1020 1350 0 1 {name=l336 lab=VSS}
-T {equaliser: all four mirrors become diodes until after WL_RW rises; wide transmission gates carry the 16 uA mirror imbalance within a few mV} 0 1440 0 0 0.25 0.25 {}
+T {equaliser: all four mirrors become diodes until after WL_RW rises; wide transmission gates carry the imbalance of 35 uA mirrors within a few mV} 0 1440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MNE1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 1 {name=l401 lab=CSO}
 C {lab_pin.sym} 220 1530 0 1 {name=l402 lab=CSOB}

@@ -84,7 +84,7 @@ C {lab_pin.sym} 220 720 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 220 780 0 1 {name=l46 lab=PN1}
 C {lab_pin.sym} 180 750 0 0 {name=l47 lab=DETX}
 C {lab_pin.sym} 220 750 0 1 {name=l48 lab=VDD}
-T {NOR of DET and RSET} 290 730 0 0 0.2 0.2 {}
+T {NOR of DETX and RSET} 290 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MN2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 870 0 1 {name=l49 lab=PN1}
 C {lab_pin.sym} 220 930 0 1 {name=l50 lab=PDB}
@@ -105,7 +105,6 @@ C {lab_pin.sym} 820 720 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 820 780 0 1 {name=l62 lab=PD}
 C {lab_pin.sym} 780 750 0 0 {name=l63 lab=PDB}
 C {lab_pin.sym} 820 750 0 1 {name=l64 lab=VDD}
-T {} 890 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l65 lab=PD}
 C {lab_pin.sym} 820 930 0 1 {name=l66 lab=VSS}

@@ -33,12 +33,51 @@ like currents and two like delays.
 
 ## 2 Results
 
-The figures below come from the schematic (no block is drawn yet), from the
-sign-off run that CI makes (`signoff run signoff/moclatch.toml`, whose tables
-land in `build/signoff/moclatch/spec/table.md`) unless another run is named.
-No figure comes from the model or an extracted layout yet.
+The table gives each row of the specification with its worst figure over
+the corners and samples that the row names, from the sign-off run that CI
+makes (`signoff run signoff/moclatch.toml`, whose table lands in
+`build/signoff/moclatch/spec/table.md`). All figures are from the schematic,
+since no block is drawn yet; none is from the model or an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| read_access, WL_RW to latch output | at most 8 ns | not measured: reads fail in 9 of 10 runs | -40 and 105 C, 1.08 V | open |
+| pattern, checkerboard and inverse | 0 bit errors | 56 | sf | open, see section 2.1 |
+| pattern_typical | 0 bit errors | 35 | tt | open, see section 2.1 |
+| pattern_low | 0 bit errors | not measured (d_cosim time reversal) | ff, 1.08 V | open |
+| stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | met |
+| sense_errors, 100 samples | 0 read errors | not measured: 99 samples misread | ss, -40 C, 1.08 V | open |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 14.6 uA | ff, 105 C, 1.32 V | open |
+| power | at most 1.5 mW | no model yet | tt | open |
+| vwl_phase_margin | at least 60 deg | 67.6 deg | ff | met |
+| vbl_phase_margin | at least 60 deg | 102.3 deg | ss | met |
+| wake | at most 20 ns | no bench yet (about 2 to 4 us) | | open |
+| por_release | 0.6 to 1.0 V | 1.08 V | ss, 1 us ramp | open |
+| por_preset | 0 errors | 0 | every corner, both ramps | met |
+| model_access, logic and flow rows | | not built yet | | open |
+| read_typical (project row) | 0 read errors | 0, access 5.4 ns, signal 23 mV | tt, 27 C, 1.2 V | met |
+| write_typical (project row) | 0 bit errors | 0, V_BL droop 21 mV | tt | met |
+| stretch: pattern_1v0 | 0 bit errors | 41 | tt, 1.0 V | printed |
+| stretch: stability_4sigma | at most 0.25 | 0.084 | ff, 1.08 V | printed |
+
+These figures are from the CI sign-off run of commit e9dda95 on the
+schematic (57 minutes on 8 cores, 353 CPU-minutes: macro 168, read 123,
+stability 56, standby 4.5, column 1, power detector and loops under 1).
+The planted fault (a write driver that lowers the wrong bitline) was caught.
+
+### 2.1 Pattern
+
+The macro bench of that run applied each cycle's pin inputs half a period
+after the edge meant to sample them, so every access took the previous
+cycle's address and data and the first wake came only after the pause for
+the generators. The bit errors above come from that bench error, which is
+mended. After the mend one run of the typical corner (`signoff sim
+signoff/moclatch.toml macro --corner tt --at vdd=1.2`, schematic) wrote and
+read back the checkerboard on the critical row correctly, then failed to
+write its inverse: 48 bit errors. V_WL ends that run at 0.300 V instead of
+the 0.355 V it settles to, because every access draws charge from the V_WL
+rail faster than its ota restores it, and the write is then too slow. The
+pattern rows stay open on this droop.
 
 Every row that is not met, and every part of the specification not built
 yet, stands in `signoff/pending` with its reason.
