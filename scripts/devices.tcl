@@ -9,6 +9,10 @@ if {$pdk eq "" || ![file isdirectory $pdk/ihp-sg13g2]} {
     exit 1
 }
 set work [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/devices"}]
+
+# The kit's start-up file loads the OSDI models, which every deck needs
+set env(PDK) ihp-sg13g2
+set env(SPICE_USERINIT_DIR) $pdk/ihp-sg13g2/libs.tech/ngspice
 file mkdir $work
 
 # Conditions
@@ -60,7 +64,6 @@ foreach {corner vdd temp} $corners {
         set file [open $path w]
         puts $file [deck $pdk $corner $vdd $temp $type]
         close $file
-        set env(PDK) ihp-sg13g2
         if {[catch {exec ngspice -b $path 2>@1} text]} {
             if {![regexp {ion0p13} $text]} {
                 puts stderr "devices.tcl: ngspice failed on $path"
@@ -77,10 +80,67 @@ foreach {corner vdd temp} $corners {
     }
 }
 
-# Table
+# ------------------------------------------------------------------------------
+# Cell NMOS off-current against source level, ff and 105 C
+# ------------------------------------------------------------------------------
+# In standby the wordlines and the cell's low node sit on VSSA, so the off
+# NMOS has its gate on its source and only the body effect and the smaller
+# drain voltage act. Its drain is the high node, at the bitline level.
+
+set body_lengths {0.50 0.85 1.00 1.50}
+set body_levels  {0.0 0.1 0.2 0.3 0.4 0.5}
+set body_drains  {1.32 0.70}
+
+proc body_deck {pdk drain} {
+    global body_lengths body_levels width
+    set lines [list "* cell nmos off-current against source level" \
+        ".lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff" \
+        ".temp 105" "vsrc s 0 0" "vdrain d 0 $drain"]
+    set measures {}
+    foreach length $body_lengths {
+        set tag [string map {. p} $length]
+        lappend lines "vd$tag d d$tag 0" "xb$tag d$tag s s 0 sg13_lv_nmos w=${width}u l=${length}u ng=1 m=1"
+        foreach level $body_levels {
+            set level_tag [string map {. p} $level]
+            lappend measures "meas dc ib${tag}_$level_tag find i(vd$tag) at=$level"
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "dc vsrc 0 0.5 0.01" {*}$measures ".endc" ".end"
+    return [join $lines \n]
+}
+
+set body_rows {}
+foreach drain $body_drains {
+    set path $work/nmos-body-[string map {. p} $drain].sp
+    set file [open $path w]
+    puts $file [body_deck $pdk $drain]
+    close $file
+    if {[catch {exec ngspice -b $path 2>@1} text] && ![regexp {ib0p5_0} $text]} {
+        puts stderr "devices.tcl: ngspice failed on $path"
+        exit 1
+    }
+    foreach length $body_lengths {
+        set tag [string map {. p} $length]
+        set currents {}
+        foreach level $body_levels {
+            lappend currents [expr {abs([measure $text ib${tag}_[string map {. p} $level]]) / $width}]
+        }
+        lappend body_rows [list $drain $length $currents]
+    }
+}
+
+# Tables
 puts [format "%-5s %-3s %6s %8s %11s %11s %12s" type cnr l_um vt_mV ioff_pA_um id05_uA_um sigma_mV@1.7]
 foreach row $rows {
     lassign $row type corner length vt ioff ion
     set sigma [expr {$avt($type) / sqrt(1.7) * 1e3}]
     puts [format "%-5s %-3s %6.2f %8.0f %11.2f %11.3f %12.2f" $type $corner $length [expr {$vt * 1e3}] [expr {$ioff * 1e12}] [expr {$ion * 1e6}] $sigma]
+}
+
+puts ""
+puts "nmos ff 105 C, gate on source, off-current (pA/um) against source level (V)"
+puts [format "%8s %6s %s" drain_V l_um [join [lmap level $body_levels {format %9.1f $level}] ""]]
+foreach row $body_rows {
+    lassign $row drain length currents
+    puts [format "%8.2f %6.2f %s" $drain $length [join [lmap current $currents {format %9.1f [expr {$current * 1e12}]}] ""]]
 }
