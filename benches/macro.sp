@@ -37,28 +37,45 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 .tran 20p {tstop} 0 2n
 
 * reference cells must still hold RN high at the end
-.meas tran rn0 find v(xdut.xcore.xcol0.xref.dnb) at={tstop-1n}
-.meas tran rn1 find v(xdut.xcore.xcol1.xref.dnb) at={tstop-1n}
-.meas tran rn2 find v(xdut.xcore.xcol2.xref.dnb) at={tstop-1n}
-.meas tran rn3 find v(xdut.xcore.xcol3.xref.dnb) at={tstop-1n}
-.meas tran rn4 find v(xdut.xcore.xcol4.xref.dnb) at={tstop-1n}
-.meas tran rn5 find v(xdut.xcore.xcol5.xref.dnb) at={tstop-1n}
-.meas tran rn6 find v(xdut.xcore.xcol6.xref.dnb) at={tstop-1n}
-.meas tran rn7 find v(xdut.xcore.xcol7.xref.dnb) at={tstop-1n}
-.meas tran rn8 find v(xdut.xcore.xcol8.xref.dnb) at={tstop-1n}
-.meas tran rn9 find v(xdut.xcore.xcol9.xref.dnb) at={tstop-1n}
-.meas tran rn10 find v(xdut.xcore.xcol10.xref.dnb) at={tstop-1n}
-.meas tran rn11 find v(xdut.xcore.xcol11.xref.dnb) at={tstop-1n}
-.meas tran rn12 find v(xdut.xcore.xcol12.xref.dnb) at={tstop-1n}
-.meas tran rn13 find v(xdut.xcore.xcol13.xref.dnb) at={tstop-1n}
-.meas tran rn14 find v(xdut.xcore.xcol14.xref.dnb) at={tstop-1n}
-.meas tran rn15 find v(xdut.xcore.xcol15.xref.dnb) at={tstop-1n}
+.meas tran rn0 find v(xdut.xcore.xarray.xcol0.xref.dnb) at={tstop-1n}
+.meas tran rn1 find v(xdut.xcore.xarray.xcol1.xref.dnb) at={tstop-1n}
+.meas tran rn2 find v(xdut.xcore.xarray.xcol2.xref.dnb) at={tstop-1n}
+.meas tran rn3 find v(xdut.xcore.xarray.xcol3.xref.dnb) at={tstop-1n}
+.meas tran rn4 find v(xdut.xcore.xarray.xcol4.xref.dnb) at={tstop-1n}
+.meas tran rn5 find v(xdut.xcore.xarray.xcol5.xref.dnb) at={tstop-1n}
+.meas tran rn6 find v(xdut.xcore.xarray.xcol6.xref.dnb) at={tstop-1n}
+.meas tran rn7 find v(xdut.xcore.xarray.xcol7.xref.dnb) at={tstop-1n}
+.meas tran rn8 find v(xdut.xcore.xarray.xcol8.xref.dnb) at={tstop-1n}
+.meas tran rn9 find v(xdut.xcore.xarray.xcol9.xref.dnb) at={tstop-1n}
+.meas tran rn10 find v(xdut.xcore.xarray.xcol10.xref.dnb) at={tstop-1n}
+.meas tran rn11 find v(xdut.xcore.xarray.xcol11.xref.dnb) at={tstop-1n}
+.meas tran rn12 find v(xdut.xcore.xarray.xcol12.xref.dnb) at={tstop-1n}
+.meas tran rn13 find v(xdut.xcore.xarray.xcol13.xref.dnb) at={tstop-1n}
+.meas tran rn14 find v(xdut.xcore.xarray.xcol14.xref.dnb) at={tstop-1n}
+.meas tran rn15 find v(xdut.xcore.xarray.xcol15.xref.dnb) at={tstop-1n}
 .meas tran reference_errors param='(rn0<vdd/2)+(rn1<vdd/2)+(rn2<vdd/2)+(rn3<vdd/2)+(rn4<vdd/2)+(rn5<vdd/2)+(rn6<vdd/2)+(rn7<vdd/2)+(rn8<vdd/2)+(rn9<vdd/2)+(rn10<vdd/2)+(rn11<vdd/2)+(rn12<vdd/2)+(rn13<vdd/2)+(rn14<vdd/2)+(rn15<vdd/2)'
 .meas tran bit_errors param='read_errors_pattern+reference_errors'
 
-* rails, for the record
-.meas tran vwl_v find v(xdut.xcore.vwl) at={tstop-1n}
+* rails over the first run of accesses
+* Both are peak to peak from the first access to the last one before the
+* second standby, so a rail still settling from its wake counts too.
+.meas tran vwl_max max v(xdut.xcore.xperiphery.vwl) from={taccess} to={tstandby}
+.meas tran vwl_min min v(xdut.xcore.xperiphery.vwl) from={taccess} to={tstandby}
+.meas tran vwl_droop_mv param='(vwl_max-vwl_min)*1e3'
+.meas tran vbl_max max v(xdut.xcore.vbl) from={taccess} to={tstandby}
+.meas tran vbl_min min v(xdut.xcore.vbl) from={taccess} to={tstandby}
+.meas tran vbl_rise_mv param='(vbl_max-vbl_min)*1e3'
+.meas tran vwl_v find v(xdut.xcore.xperiphery.vwl) at={tstop-1n}
 .meas tran vbl_v find v(xdut.xcore.vbl) at={tstop-1n}
-.meas tran vrd_v find v(xdut.xcore.vrd) at={tstop-1n}
+.meas tran vrd_v find v(xdut.xcore.xperiphery.vrd) at={tstop-1n}
+
+* supply charge of the second write and the second read cycle, and the static
+* current in the quiet tail of that read cycle, after the pulse timer is done
+.meas tran write_q integ i(vdd) from={twrite} to={twrite+20n}
+.meas tran write_pc param='-write_q*1e12'
+.meas tran read_q integ i(vdd) from={tread} to={tread+20n}
+.meas tran read_pc param='-read_q*1e12'
+.meas tran idle_i avg i(vdd) from={tread+15n} to={tread+19.5n}
+.meas tran idle_ma param='-idle_i*1e3'
 
 .end

@@ -26,9 +26,11 @@ set period  20e-9
 set edge    100e-12
 set ramp    0.5e-6
 set first   0.8e-6
-set settle  4.0e-6
-set rewake  0.5e-6
 set strobe  1.0e-9
+
+# Standby between the pattern and the read-back, with the clock running: long
+# enough for VSSA and the bitlines to settle at their standby levels
+set standby_cycles 50
 
 # ------------------------------------------------------------------------------
 # Cycle list: {cen wen row data check}
@@ -52,20 +54,19 @@ foreach invert {0 1} {
         lappend cycles [list 0 1 $row [word $row $invert] read]
     }
 }
-lappend cycles {1 1 0 0 none} {1 1 0 0 none} {0 1 0 0 wake}
+set standby_index [llength $cycles]
+for {set cycle 0} {$cycle < $standby_cycles} {incr cycle} {
+    lappend cycles {1 1 0 0 none}
+}
+lappend cycles {0 1 0 0 wake}
 lappend cycles [list 0 1 15 [word 15 1] read] [list 0 1 [lindex $rows end] [word [lindex $rows end] 1] read]
 
-# Edge times: the clock pauses after each wake cycle while the generators settle
+# Edge times: one every period, with no pause after a wake cycle
 set times {}
-set now $first
-foreach cycle $cycles {
-    lappend times $now
-    set now [expr {$now + $period}]
-    if {[lindex $cycle 4] eq "wake"} {
-        set now [expr {$now + ([llength $times] < 5 ? $settle : $rewake)}]
-    }
+for {set index 0} {$index < [llength $cycles]} {incr index} {
+    lappend times [expr {$first + $index * $period}]
 }
-set stop [expr {$now + $period}]
+set stop [expr {$first + ([llength $cycles] + 1) * $period}]
 
 # ------------------------------------------------------------------------------
 # Sources
@@ -133,7 +134,20 @@ foreach cycle $cycles time $times {
     }
     incr index
 }
+# Windows of the rail and charge measures: the first access, the first
+# standby edge after the pattern, and the first write and read of the inverse
+set access_index [expr {[lsearch -index 4 $cycles wake] + 1}]
+set write_index  [expr {$access_index + 2 * [llength $rows]}]
+set read_index   [expr {$access_index + 3 * [llength $rows]}]
+if {[lindex $cycles $write_index 1] != 0 || [lindex $cycles $read_index 4] ne "read"} {
+    puts stderr "macro_pattern.tcl: no write or read cycle where the charge is measured"
+    exit 2
+}
 lappend lines ".param tstop=[format %.6g $stop]"
+lappend lines ".param taccess=[format %.6g [lindex $times $access_index]]"
+lappend lines ".param tstandby=[format %.6g [lindex $times $standby_index]]"
+lappend lines ".param twrite=[format %.6g [lindex $times $write_index]]"
+lappend lines ".param tread=[format %.6g [lindex $times $read_index]]"
 lappend lines ".meas tran read_errors_pattern param='[join $terms +]'"
 
 set file [open $output w]
