@@ -49,6 +49,15 @@ $(BUILD)/bench/macro_pattern.inc: benches/macro_pattern.tcl Makefile
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@ $(MACRO_ROWS)
 
+# Each block's share of the standby current, for the record. Its zero-volt
+# sources make the run three times as slow as the standby bench, so it stays
+# out of the sign-off configuration and CI.
+.PHONY: standby-shares
+standby-shares: all
+	@mkdir -p $(BUILD)/shares
+	{ cat signoff/moclatch.toml; printf '\n[[bench]]\nname = "standby_shares"\ndeck = "benches/standby_shares.sp"\n'; } > $(BUILD)/shares/moclatch.toml
+	signoff sim $(BUILD)/shares/moclatch.toml standby_shares --corner ff
+
 .PHONY: macro-full
 macro-full:
 	rm -f $(BENCH_INC)

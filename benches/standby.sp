@@ -1,6 +1,6 @@
 * moclatch standby bench: supply current with CEN high and CLK running
 * ==============================================================================
-* standby.sp  standby current of the whole macro, by block
+* standby.sp  standby current of the whole macro
 * ==============================================================================
 
 .include ../spice/macro.spice
@@ -13,17 +13,10 @@
 * Supplies
 * ------------------------------------------------------------------------------
 * Every cell is counted once: the array is all 256 cells, not the critical
-* row and column with loads. Each block group takes VDD through its own
-* zero-volt source, and the footer's ground carries the array leakage.
+* row and column with loads. standby_shares.sp is the same bench with a
+* zero-volt source in each block group's supply, which runs three times as long.
 
 vdd vdd 0 pwl(0 0 0.2u {vdd})
-vlogic     vdd vdd_logic  0
-varray     vdd vdd_array  0
-vrow       vdd vdd_row    0
-vgenerator vdd vdd_gen    0
-vbias      vdd vdd_bias   0
-vpor       vdd vdd_por    0
-vfoot      vss_foot 0     0
 
 * ------------------------------------------------------------------------------
 * Pins
@@ -61,7 +54,7 @@ rd15 d15 0 100
 * Macro
 * ------------------------------------------------------------------------------
 
-xlogic vdd_logic 0 clk cen wen a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6
+xlogic vdd 0 clk cen wen a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6
 + d5 d4 d3 d2 d1 d0 rst_n sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7
 + sel6 sel5 sel4 sel3 sel2 sel1 sel0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7
 + wd6 wd5 wd4 wd3 wd2 wd1 wd0 en rset rd_en eq rw_en ref_en w_en sae wr_en
@@ -70,13 +63,13 @@ xperiphery sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4
 + sel3 sel2 sel1 sel0 en rset rw_en ref_en w_en wlrw15 wlrw14 wlrw13 wlrw12
 + wlrw11 wlrw10 wlrw9 wlrw8 wlrw7 wlrw6 wlrw5 wlrw4 wlrw3 wlrw2 wlrw1 wlrw0
 + wlw15 wlw14 wlw13 wlw12 wlw11 wlw10 wlw9 wlw8 wlw7 wlw6 wlw5 wlw4 wlw3 wlw2
-+ wlw1 wlw0 ref refset vssa vbi vbp vpc vbl rst_n vdd_row vdd_gen vdd_bias
-+ vdd_por vss_foot 0 periphery
++ wlw1 wlw0 ref refset vssa vbi vbp vpc vbl rst_n vdd vdd vdd
++ vdd 0 0 periphery
 xarray wlrw15 wlrw14 wlrw13 wlrw12 wlrw11 wlrw10 wlrw9 wlrw8 wlrw7 wlrw6 wlrw5
 + wlrw4 wlrw3 wlrw2 wlrw1 wlrw0 wlw15 wlw14 wlw13 wlw12 wlw11 wlw10 wlw9 wlw8
 + wlw7 wlw6 wlw5 wlw4 wlw3 wlw2 wlw1 wlw0 ref refset vssa wd15 wd14 wd13 wd12
 + wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 wr_en rd_en eq sae vbi vbp
-+ vpc vbl q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd_array 0
++ vpc vbl q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0
 + array_full
 
 * output pins: 25 fF each
@@ -112,20 +105,6 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 .meas tran idd_ua   param='-idd_avg*1e6'
 .meas tran drift_pct param='abs(idd_early-idd_avg)/abs(idd_avg)*100'
 
-.meas tran logic_avg     avg i(vlogic)     from={tstop-0.2u} to={tstop}
-.meas tran array_avg     avg i(varray)     from={tstop-0.2u} to={tstop}
-.meas tran row_avg       avg i(vrow)       from={tstop-0.2u} to={tstop}
-.meas tran generator_avg avg i(vgenerator) from={tstop-0.2u} to={tstop}
-.meas tran bias_avg      avg i(vbias)      from={tstop-0.2u} to={tstop}
-.meas tran por_avg       avg i(vpor)       from={tstop-0.2u} to={tstop}
-.meas tran foot_avg      avg i(vfoot)      from={tstop-0.2u} to={tstop}
-.meas tran logic_ua     param='logic_avg*1e6'
-.meas tran array_ua     param='array_avg*1e6'
-.meas tran row_ua       param='row_avg*1e6'
-.meas tran generator_ua param='generator_avg*1e6'
-.meas tran bias_ua      param='bias_avg*1e6'
-.meas tran por_ua       param='por_avg*1e6'
-.meas tran foot_ua      param='foot_avg*1e6'
 
 .meas tran vssa_v   find v(vssa)   at={tstop}
 .meas tran refset_v find v(refset) at={tstop}
