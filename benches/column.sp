@@ -181,7 +181,18 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran vbl_high max v(vbl) from=5n to=24n
 .meas tran vbl_low min v(vbl) from=5n to=24n
 .meas tran vbl_droop_mv param='max(vbl_high-vbl_start,vbl_start-vbl_low)*1e3'
-.meas tran flip_b when v(xb.xc15.dn)='vdd/2' fall=1
-.meas tran flip_c when v(xc.xc15.dn)='vdd/2' rise=1
+
+* Flip time of each written cell from its wordline edge, against that pulse.
+* A 1 over 0 flips on WL_RW and a 0 over 1 on WL_W. The edges are taken at
+* 0.15 VDD, about half of V_WL.
+.meas tran pulse_rw trig v(wlrw15) val='0.15*vdd' rise=1 targ v(wlrw15) val='0.15*vdd' fall=1
+.meas tran pulse_w  trig v(wlw15)  val='0.15*vdd' rise=1 targ v(wlw15)  val='0.15*vdd' fall=1
+.meas tran flip_1   trig v(wlrw15) val='0.15*vdd' rise=1 targ v(xc.xc15.dn) val='vdd/2' rise=1
+.meas tran flip_0   trig v(wlw15)  val='0.15*vdd' rise=1 targ v(xb.xc15.dn) val='vdd/2' fall=1
+.meas tran pulse_rw_ns param='pulse_rw*1e9'
+.meas tran pulse_w_ns  param='pulse_w*1e9'
+.meas tran flip_1_ns   param='flip_1*1e9'
+.meas tran flip_0_ns   param='flip_0*1e9'
+.meas tran flip_ratio  param='max(flip_1/pulse_rw,flip_0/pulse_w)'
 
 .end

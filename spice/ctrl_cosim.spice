@@ -40,9 +40,12 @@ adrive [ gated_clk_d request_d enable_d wake_cycle_d select15_d select14_d
 + write_data_8 write_data_7 write_data_6 write_data_5 write_data_4
 + write_data_3 write_data_2 write_data_1 write_data_0 ] to_cells
 
+* The registers answer 50 ps after their input event, as a kit flop would.
+* With a 1 ps delay, d_cosim cut back an analog step that Icarus had already
+* passed, and the run stopped on a time reversal at ff and 1.08 V.
 .model to_logic adc_bridge  in_low={vdd/2}  in_high={vdd/2}
 +                            rise_delay=2p    fall_delay=2p
-.model core     d_cosim      simulation="ivlng"  delay=1p
+.model core     d_cosim      simulation="ivlng"  delay=50p
 +                            sim_args=["$ROOT/build/logic/ctrl_core.vvp"]
 .model to_cells dac_bridge   out_low=0  out_high={vdd}  out_undef={vdd/2}
 +                            t_rise=40p  t_fall=40p  input_load=1f
