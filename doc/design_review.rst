@@ -8,7 +8,8 @@
 The table lists every finding raised against the plan, with the failing case,
 its severity, the fix taken or the reason for none, and the test or run that
 covers it. R1 to R11 came from the first review of the plan, C1 to C3 from the
-second, and N1 to N5 from simulation of the first cut. Where the covering run
+second, N1 to N5 from simulation of the first cut, and F1 to F11 and G1 to G5
+from the review of the first cut and of the changed plan. Where the covering run
 is not built yet, the item stands in signoff/pending.
 
 .. table:: Findings
@@ -54,4 +55,43 @@ is not built yet, the item stands in signoff/pending.
                                                                    after the first wake
    N5   Back-to-back accesses pull V_WL from 0.355 to    serious   None yet: the V_WL buffer must restore the rail  macro bench (pattern rows, pending)
         0.300 V at tt, and the inverse write fails                 within the cycle
+   F1   Each access draws about 0.4 pC from V_WL and its serious   Class-AB rail buffer that restores one access's  macro bench prints vwl_droop_mv at every corner
+        1 MHz loop returns it over a microsecond, so               charge within the cycle (in work, not yet in the (pattern rows, pending)
+        V_WL falls from 0.355 to 0.300 V at tt and the             macro)
+        inverse write fails
+   F2   V_BL takes each write's charge and its ota sinks serious   V_BL buffer that sinks one write's charge within macro bench prints vbl_rise_mv at every corner
+        only its bias, so 16 back-to-back writes walk              the cycle (in work)                              (pattern rows, pending)
+        V_BL up
+   F3   Row and column loads both stand for the same 225 serious   Standby bench holds all 256 cells and no loads;  standby bench; make standby-shares prints each
+        cells, so standby counts their leakage twice               11.1 uA against the 14.6 uA counted twice        block's share
+   F4   CI writes and reads row 15 only                  serious   Pattern row split by the lock: macro bench on    macro bench; column_pattern bench not built yet
+                                                                   the critical row, column_pattern on all 16 words (pending)
+   F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; rails inside their band 20  wake row (pending); macro bench with no pause
+        paused its clock, so the wake was never                    ns after the wake edge (in work)
+        exercised
+   F6   Power detector trips on one NMOS threshold,      serious   Detector whose trip does not follow one          por bench at every corner, 1 us and 1 ms ramps
+        released at 1.08 V at ss                                   threshold (in work)                              (por_release pending)
+   F7   Kit-cell logic leaks 3.5 uA at ff, 105 C, 1.32 V serious   None yet: the logic is to be powered down in     standby bench (4.0 uA of logic, standby pending)
+        with the clock running                                     standby with an always-on reset and isolation
+   F8   sense_bias holds two loops with no loop bench    minor     Loop benches for the VBP loop and the VRD rail   loop benches at every corner (not yet in the
+                                                                   (in work)                                        configuration)
+   F9   In standby VPC and the bitlines float and drift  serious   VPC held at VDD in standby (in work); the        standby bench prints vpc_v, vssa_v and
+        (0.55 V at 1.6 us at ff) with VSSA at 0.31 V               retention level is the standby lever             drift_pct; macro bench reads back after a 1 us
+                                                                                                                    standby
+   F10  Alternating reads and writes draw 1.47 mW at tt  serious   Charges kept printed while the corners close     macro bench prints write_pc, read_pc and
+        before the logic                                                                                            idle_ma; power row (model, pending)
+   F11  The write that the static margin calls safe      serious   None yet: write overdrive to be sized for the    column bench prints flip_ratio at every corner
+        fails when V_WL is 30 mV low; the flip completes           flip time                                        (write_flip, pending)
+        after the pulse
+   G1   A class-A buffer fast enough for the cycle needs serious   Class-AB output with long boost devices (in      loop benches, wake bench, power row
+        0.7 to 1.7 mA                                              work)
+   G2   References behind the buffers settle in tens to  serious   Fast nodes on the wake path (in work)            wake bench (pending)
+        hundreds of ns
+   G3   A logic domain powered down in standby wakes     serious   Comes with the power-down of the logic, not      macro case with the start flops forced to 1, not
+        without reset and can fire a random write                  built yet                                        built yet (pending with standby)
+   G4   The footer cannot reverse-bias the cell NMOS;    serious   Device table against source level: 0.3 V on VSSA device table (make devices); standby bench
+        272 cells leak 13 uA without it                            cuts the off-current threefold only, so the
+                                                                   bitline retention level must carry the rest
+   G5   All 16 words in the whole macro take about 185   serious   Pattern split into macro and column_pattern      column_pattern bench not built yet (pending)
+        CPU-minutes a run                                          benches
    ==== ================================================ ========= ================================================ ================================================

@@ -5,7 +5,8 @@
 1 Design failures
 =================
 
-Each entry below was met in simulation of the schematic during the first cut.
+Each entry below was met in simulation of the schematic, during the first cut
+or while the corners were being closed.
 Runs named here are ngspice runs of the project's benches or of scratch decks
 at the typical corner unless another corner is named.
 
@@ -93,6 +94,36 @@ corners and ramps, outside 0.6 to 1.0 V at ss and sf with a 1 us ramp.
 3.5 uA with the clock running into the clock gate, against a 3 uA limit for
 the whole macro.
 
+**Standby leakage counted twice.** The row loads of rows 0 to 14 and the
+column loads of columns 0 to 14 stood for the same 225 cells, so the standby
+bench counted their leakage twice (14.6 uA at ff, 105 C, 1.32 V). The
+standby bench now holds all 256 cells and no loads (array_full), and gives
+11.1 uA there (``signoff sim signoff/moclatch.toml standby --corner ff``,
+schematic).
+
+**Zero-volt sources slow the standby run.** With a zero-volt source in each
+block group's supply the standby run took 25 minutes for 1.6 us, against 8
+minutes for the same deck without them, and gave the same total to 0.02%.
+CI runs the plain bench, and the shares are a record run
+(``make standby-shares``).
+
+**Footer gives little.** The device table shows that raising the source of
+the cell NMOS (2 um x 0.85 um) to 0.3 V at ff and 105 C, with its gate on its
+source, cuts its off-current only from 23.9 to 7.5 nA/um with the drain at
+1.32 V. The footer alone cannot bring 272 cells to their 0.6 uA share, so the
+retention level of the bitlines has to carry the rest.
+
+**Device script in a clean HOME.** scripts/devices.tcl ran ngspice without
+the kit's OSDI models once no start-up file was left in HOME, and every
+device was an unknown model. The script now points SPICE_USERINIT_DIR at the
+kit's own start-up file.
+
+**Write flip after the pulse.** The column bench now times each flip from its
+wordline edge. At tt a 1 over 0 completes 3.67 ns after the WL_RW edge, while
+the pulse lasts 3.38 ns (both at 0.15 VDD), so the write at tt succeeds only
+because the cell regenerates after its wordline has fallen. At ss and -40 C
+neither written cell flips. The row write_flip (0.7 of the pulse) is open.
+
 1.4 Benches and tools
 ---------------------
 
@@ -128,9 +159,20 @@ after the 4 us pause instead of before it, with V_WL and V_BL still near
 0.15 V at the first access. The CI run of commit e9dda95 gave 25 to 56 bit
 errors from it. The inputs are now set half a period before their edge.
 
-**d_cosim time reversal.** At ff and 1.08 V the macro run stopped with "time
-reversal in Icarus Shim VPI": ngspice stepped back over a time point that
-Icarus had already passed. No work-around is in place yet.
+**d_cosim time reversal.** At ff and 1.08 V the macro run printed "time
+reversal in Icarus Shim VPI" at five clock edges, and the sign-off tool voids
+a run with an ngspice error. The registers in Icarus answered 1 ps after
+their input event. An event that fell inside a longer analog step made
+d_cosim cut that step back to the event, behind the time that Icarus had
+already reached. The d_cosim delay is now 50 ps, close to a kit flop's
+clock-to-output time, so the output is scheduled ahead instead. The macro run
+at ff and 1.08 V then ended with no time reversal.
+
+**Clock pause after a wake.** The macro bench stopped its clock for 4 us after
+the first wake cycle so that the generators could settle, which hid the slow
+wake. The bench now runs the clock through a 1 us standby and starts the
+first access right after each wake cycle. With the present generators the
+accesses after a wake fail (35 bit errors at ff and 1.08 V).
 
 **CPU time.** The CI run of commit e9dda95 took 353 CPU-minutes against the
 200 of the CPU table: 168 for eight macro runs of about 21 minutes, 123 for
