@@ -34,53 +34,68 @@ like currents and two like delays.
 ## 2 Results
 
 The table gives each row of the specification with its worst figure over
-the corners and samples that the row names, from the sign-off run that CI
-makes (`signoff run signoff/moclatch.toml`, whose table lands in
-`build/signoff/moclatch/spec/table.md`). All figures are from the schematic,
-since no block is drawn yet; none is from the model or an extracted layout.
+the corners and samples that the row names. All figures are from the
+schematic, since no block is drawn yet; none is from the model or an
+extracted layout. Rows whose blocks did not change since the CI sign-off run
+of commit e9dda95 keep that run's figures (marked CI). The others come from
+single runs of this issue (`signoff sim signoff/moclatch.toml BENCH --corner
+C`, marked sim). The table of the latest whole run lands in
+`build/signoff/moclatch/spec/table.md`.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | not measured: reads fail in 9 of 10 runs | -40 and 105 C, 1.08 V | open |
-| pattern, checkerboard and inverse | 0 bit errors | 56 | sf | open, see section 2.1 |
-| pattern_typical | 0 bit errors | 35 | tt | open, see section 2.1 |
-| pattern_low | 0 bit errors | not measured (d_cosim time reversal) | ff, 1.08 V | open |
-| stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | met |
-| sense_errors, 100 samples | 0 read errors | not measured: 99 samples misread | ss, -40 C, 1.08 V | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 14.6 uA | ff, 105 C, 1.32 V | open |
-| power | at most 1.5 mW | no model yet | tt | open |
-| vwl_phase_margin | at least 60 deg | 67.6 deg | ff | met |
-| vbl_phase_margin | at least 60 deg | 102.3 deg | ss | met |
-| wake | at most 20 ns | no bench yet (about 2 to 4 us) | | open |
-| por_release | 0.6 to 1.0 V | 1.08 V | ss, 1 us ramp | open |
-| por_preset | 0 errors | 0 | every corner, both ramps | met |
-| model_access, logic and flow rows | | not built yet | | open |
-| read_typical (project row) | 0 read errors | 0, access 5.4 ns, signal 23 mV | tt, 27 C, 1.2 V | met |
-| write_typical (project row) | 0 bit errors | 0, V_BL droop 21 mV | tt | met |
-| stretch: pattern_1v0 | 0 bit errors | 41 | tt, 1.0 V | printed |
-| stretch: stability_4sigma | at most 0.25 | 0.084 | ff, 1.08 V | printed |
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| read_access, WL_RW to latch output | at most 8 ns | not measured: reads fail in 9 of 10 runs | -40 and 105 C, 1.08 V | CI | open |
+| pattern, checkerboard and inverse | 0 bit errors | 35 | ff, 1.08 V | sim macro | open, see section 2.1 |
+| pattern_column | 0 bit errors | no bench yet | | | open |
+| stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
+| sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.1 uA | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
+| power | at most 1.5 mW | no model yet | tt | | open |
+| vwl_phase_margin | at least 60 deg | 67.6 deg | ff | CI | met |
+| vbl_phase_margin | at least 60 deg | 102.3 deg | ss | CI | met |
+| wake | at most 20 ns | no bench yet (about 2 to 4 us) | | | open |
+| por_release | 0.6 to 1.0 V | 1.08 V | ss, 1 us ramp | CI | open |
+| por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
+| model_access, logic and flow rows | | not built yet | | | open |
+| read_typical (project row) | 0 read errors | 0 | tt | CI | met |
+| write_typical (project row) | 0 bit errors | 0, V_BL droop 21 mV | tt | sim column | met |
+| write_flip (project row) | flip within 0.7 of its pulse | 1.08 at tt, no flip at ss | tt, ss | sim column | open |
 
-These figures are from the CI sign-off run of commit e9dda95 on the
-schematic (57 minutes on 8 cores, 353 CPU-minutes: macro 168, read 123,
-stability 56, standby 4.5, column 1, power detector and loops under 1).
-The planted fault (a write driver that lowers the wrong bitline) was caught.
+The CI sign-off run of commit e9dda95 took 57 minutes on 8 cores and 353
+CPU-minutes. Every row that is not met, and every part of the specification
+not built yet, stands in `signoff/pending` with its reason.
 
 ### 2.1 Pattern
 
-The macro bench of that run applied each cycle's pin inputs half a period
-after the edge meant to sample them, so every access took the previous
-cycle's address and data and the first wake came only after the pause for
-the generators. The bit errors above come from that bench error, which is
-mended. After the mend one run of the typical corner (`signoff sim
-signoff/moclatch.toml macro --corner tt --at vdd=1.2`, schematic) wrote and
-read back the checkerboard on the critical row correctly, then failed to
-write its inverse: 48 bit errors. V_WL ends that run at 0.300 V instead of
-the 0.355 V it settles to, because every access draws charge from the V_WL
-rail faster than its ota restores it, and the write is then too slow. The
-pattern rows stay open on this droop.
+The macro bench runs its clock without a pause. After power-up it wakes,
+writes and reads the checkerboard and its inverse on the critical row, stays
+in standby for 1 us with the clock running, wakes again and reads back. The
+generators still take microseconds to wake, so the accesses that follow each
+wake cycle fail (35 bit errors at ff and 1.08 V, with V_WL at 0.07 V at the
+read-back). The same run gives a write cycle 29.8 pC, a read cycle 23.3 pC and
+0.42 mA of static current with CEN low. The run at ff and 1.08 V no longer
+stops on a d_cosim time reversal (doc/failures.rst).
 
-Every row that is not met, and every part of the specification not built
-yet, stands in `signoff/pending` with its reason.
+### 2.2 Standby
+
+The standby bench holds all 256 cells, the logic as kit-cell transistors and
+every analog block, with CEN high and CLK at 50 MHz. The table compares each
+block's share at ff, 105 C and 1.32 V (the deck of `make standby-shares` run
+at commit 3bd8402, schematic,
+current averaged from 1.4 to 1.6 us) with the plan's split.
+
+| Block | Share (uA) | Plan (uA) |
+|---|---|---|
+| Logic (kit cells, not powered down) | 4.0 | 1.2 |
+| Columns: cells through the bitlines, write drivers, CSA, VSA | 4.2 | 0.6 for the cells |
+| sense_bias | 1.1 | 0.3 for all drivers, generators, CSA and VSA |
+| Power detector and footer | 0.9 | 0.5 |
+| Wordline drivers | 0.6 | in the 0.3 above |
+| vbl_gen and vwl_gen | 0.4 | in the 0.3 above |
+| Total | 11.1 | 3.0 with 0.4 margin |
+
+The footer lifts VSSA to 0.31 V while the bitlines float to 0.55 V, and the
+current still drifts by 1.8% over the last 0.2 us.
 
 ## 3 Use
 
@@ -88,6 +103,10 @@ The main job, the whole macro writing and reading its pattern at the typical
 corner:
 
     make && signoff sim signoff/moclatch.toml macro --corner tt
+
+Each block's share of the standby current (section 2.2) is a record run:
+
+    make standby-shares
 
 The tests (tcltest suites of the project's own scripts and measurements):
 
