@@ -45,11 +45,11 @@ C`, marked sim). The table of the latest whole run lands in
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | read_access, WL_RW to latch output | at most 8 ns | not measured: reads fail in 9 of 10 runs | -40 and 105 C, 1.08 V | CI | open |
-| pattern, checkerboard and inverse | 0 bit errors | 35 | ff, 1.08 V | sim macro | open, see section 2.1 |
+| pattern, checkerboard and inverse | 0 bit errors | 56 (48 at tt, 35 at ff and 1.08 V) | ss | CI 4063cab | open, see section 2.1 |
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
 | sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.1 uA | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.1 uA | ff, 105 C, 1.32 V | CI 4063cab | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 67.6 deg | ff | CI | met |
 | vbl_phase_margin | at least 60 deg | 102.3 deg | ss | CI | met |
@@ -62,7 +62,11 @@ C`, marked sim). The table of the latest whole run lands in
 | write_flip (project row) | flip within 0.7 of its pulse | 1.08 at tt, no flip at ss | tt, ss | sim column | open |
 
 The CI sign-off run of commit e9dda95 took 57 minutes on 8 cores and 353
-CPU-minutes. Every row that is not met, and every part of the specification
+CPU-minutes. The run of commit 4063cab (marked CI 4063cab) took 48 minutes and 290
+CPU-minutes; in it stability, the loops, por_preset, read_typical and
+write_typical held, the planted fault was caught, and read_access,
+sense_errors and write_flip gave no value at ss because no read or write
+completes there. Every row that is not met, and every part of the specification
 not built yet, stands in `signoff/pending` with its reason.
 
 ### 2.1 Pattern
