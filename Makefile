@@ -32,6 +32,9 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING\|FLOATING' $@ >&2 || { echo "$@ has a missing symbol or a floating pin" >&2; rm -f $@; exit 1; }
 
+# Generators carry a copy of the ota in their netlists
+$(BUILD)/netlist/vwl_gen.spice $(BUILD)/netlist/vbl_gen.spice: xschem/ota.sch xschem/ota.sym
+
 -include rtl/logic.mk
 
 # ------------------------------------------------------------------------------
