@@ -42,7 +42,7 @@ adrive [ gated_clk_d request_d enable_d wake_cycle_d select15_d select14_d
 
 * The registers answer 50 ps after their input event, as a kit flop would.
 * With a 1 ps delay, d_cosim cut back an analog step that Icarus had already
-* passed, and the run stopped on a time reversal at ff and 1.08 V.
+* passed, and the time reversal errors voided the run at ff and 1.08 V.
 .model to_logic adc_bridge  in_low={vdd/2}  in_high={vdd/2}
 +                            rise_delay=2p    fall_delay=2p
 .model core     d_cosim      simulation="ivlng"  delay=50p
