@@ -69,8 +69,8 @@ is not built yet, the item stands in signoff/pending.
    F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; rails inside their band 20  wake row (pending); macro bench with no pause
         paused its clock, so the wake was never                    ns after the wake edge (in work)
         exercised
-   F6   Power detector trips on one NMOS threshold,      serious   Detector whose trip does not follow one          por bench at every corner, 1 us and 1 ms ramps
-        released at 1.08 V at ss                                   threshold (in work)                              (por_release pending)
+   F6   Power detector trips on one NMOS threshold,      serious   Trip on the hv against lv NMOS threshold         por bench at every corner, 1 us and 1 ms ramps
+        released at 1.08 V at ss                                   difference; 0.708 to 0.903 V on the schematic    (por_release and five por rows met)
    F7   Kit-cell logic leaks 3.5 uA at ff, 105 C, 1.32 V serious   None yet: the logic is to be powered down in     standby bench (4.0 uA of logic, standby pending)
         with the clock running                                     standby with an always-on reset and isolation
    F8   sense_bias holds two loops with no loop bench    minor     Loop benches for the VBP loop and the VRD rail   loop benches at every corner (not yet in the

@@ -89,6 +89,15 @@ bench stops the clock for 4 us after the first wake; the wake row is open.
 
 **Power detector spread.** Release of REFSET ranges from 0.64 to 1.08 V over
 corners and ramps, outside 0.6 to 1.0 V at ss and sf with a 1 us ramp.
+The detector tripped on one NMOS threshold behind a divider, and that
+threshold alone moves by about 0.22 V from ff, 105 C to ss, -40 C. It now
+trips on the difference between a thick-oxide and a thin-oxide NMOS threshold,
+which moves far less. The por bench of this issue (`signoff sim ... por` at
+each corner, schematic) gives a release from 0.708 V (fs, 1 ms ramp) to
+0.903 V (ss, 1 us ramp) and a settled current of at most 0.42 uA (ff). Note
+that the new detector holds VSSA at VSS until it trips. A 5-sample mismatch
+run at ss on the helper branch released one sample at 1.08 V; the lock holds
+this row without mismatch samples, so that case is not in CI.
 
 **Logic leakage.** The 140 kit cells of the logic leak 2.9 uA at ff, 105 C, and
 3.5 uA with the clock running into the clock gate, against a 3 uA limit for

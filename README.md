@@ -54,7 +54,7 @@ C`, marked sim). The table of the latest whole run lands in
 | vwl_phase_margin | at least 60 deg | 67.6 deg | ff | CI | met |
 | vbl_phase_margin | at least 60 deg | 102.3 deg | ss | CI | met |
 | wake | at most 20 ns | no bench yet (about 2 to 4 us) | | | open |
-| por_release | 0.6 to 1.0 V | 1.08 V | ss, 1 us ramp | CI | open |
+| por_release | 0.6 to 1.0 V | 0.708 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | sim por | met |
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
 | read_typical (project row) | 0 read errors | 0 | tt | CI | met |
