@@ -70,6 +70,16 @@ macro-full:
 
 
 # ------------------------------------------------------------------------------
+# Layout rules
+# ------------------------------------------------------------------------------
+# LU.b and the wide-metal spacing on a given stream, for example
+# make layout-rules GDS=build/gds/sense_column.gds (TOP=cell if it has several)
+.PHONY: layout-rules
+layout-rules:
+	@test -n "$(GDS)" || { echo "layout-rules: give the stream as GDS=file.gds" >&2; exit 1; }
+	$(TCLSH) scripts/layout_rules.tcl $(if $(TOP),-top $(TOP)) $(GDS)
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 test:
