@@ -22,7 +22,8 @@ namespace eval rules {
         TopMetal2 TopMetal2.drawing
     }
 
-    # SG13G2 Layout Rules, sections 4 (grid) and 7.2 (LU.b), in nm
+    # Manufacturing grid as the kit's KLayout DRC deck has it, and the reach
+    # of LU.b (SG13G2 Layout Rules, section 7.2), in nm
     variable grid       5
     variable tie_reach  20000
 
@@ -931,7 +932,7 @@ proc rules::wide_spacing {metal width run space} {
             lassign $row y0 y1 lines parts
             set m 0
             foreach {w0 w1} $parts wide_label $wide_row {
-                while {[lindex $lines $m+1] < $w1} { incr m 2 }
+                while {$m + 2 < [llength $lines] && [lindex $lines $m+1] < $w1} { incr m 2 }
                 set count [llength $lines]
 
                 # Facing metal on the high side, then the low side
