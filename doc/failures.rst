@@ -133,6 +133,50 @@ the pulse lasts 3.38 ns (both at 0.15 VDD), so the write at tt succeeds only
 because the cell regenerates after its wordline has fallen. At ss and -40 C
 neither written cell flips. The row write_flip (0.7 of the pulse) is open.
 
+**Write at ss, three attempts.** Each attempt ran the column bench at ss,
+-40 C and 1.08 V by hand (the deck that `signoff sim ... column --corner ss`
+writes), with V_WL and V_BL forced by ideal sources in place of the two
+generators, so the level could be swept. The generators themselves were not
+changed, and none of these runs is a sign-off figure. Every case still had
+2 or more bit errors.
+
+1. Levels alone. V_WL from 0.32 to 0.44 V and V_BL from 0.70 to 0.45 V, with
+   the landed write_driver. The lowered bitline took 4 ns to fall from 1.08
+   to 0.70 V and stalled near 0.62 V when V_BL was 0.50 V, because the
+   follower M13 and the PMOS switch M11 are both near their threshold at the
+   end of the swing. No cell flipped on either pulse.
+2. Write driver. Follower and its replica four times wider, and an NMOS
+   switch (8 um x 0.3 um) beside M11 and M12. The bitline now reached a
+   0.45 V V_BL within 2 ns. The written node /DN first follows the bitline
+   through MP2 only to about 0.85 V, one PMOS threshold above DN, and from
+   there MN2 alone discharges it, at about 85 mV/ns with 0.37 V on its gate
+   (its threshold at ss and -40 C is near 0.33 V). It reached 0.65 V when
+   WL_RW fell, above the trip of inverter 1, so the cell went back.
+3. Longer pulses. The same driver with 16 delay cells a pulse (6.8 ns at ss).
+   With V_WL at 0.40 V and V_BL at 0.45 V both written cells flipped, but
+   the bench still had 4 bit errors: a 0 cell of row 14 and a reference
+   cell on the lowered bitline flipped as well, and a 1 cell of row 14 was
+   lost. A cell that holds 0 on a lowered BL has its /DN pulled down with
+   the bitline through MP2, and 0.45 V is below the trip of inverter 1,
+   which is powered from the held bitline at VDD. V_BL therefore has a
+   floor set by the unselected cells, near 0.6 V at ss. With V_WL at 0.32 V
+   the written 1 did not flip (3 bit errors). With V_BL at 0.65 V and V_WL
+   at 0.40 V both written cells flipped (the 1 over 0 in 6.69 ns against a
+   6.8 ns pulse, a ratio near 1.0), yet 0 and 1 cells of row 14 on both the
+   lowered and the held bitline still changed state (3 bit errors), so the
+   floor is not the only disturb. Its cause was not found in these runs.
+   Points at 0.55 and 0.60 V did not reach an operating point in the
+   scratch deck.
+
+The cause is the cell: the written node carries the gates of MN1 and MP1
+(about 2.9 um2) and is discharged by one NMOS at a V_WL that the read
+stability keeps near its threshold at ss and -40 C, while V_BL cannot go
+much below 0.6 V without flipping the unselected cells of the column. The
+window that remains at ss needs longer pulses, a V_WL near 0.40 V and a
+faster bitline together, or a cell with less gate area on its nodes, traded
+against stability and standby. None of the three is landed, and write_flip
+stays open with no flip at ss.
+
 1.4 Benches and tools
 ---------------------
 
