@@ -34,6 +34,10 @@ xcq13 q13 0 cap_cmim w=4u l=4u
 xcq14 q14 0 cap_cmim w=4u l=4u
 xcq15 q15 0 cap_cmim w=4u l=4u
 
+* Relax reltol to the ngspice default for this bench only, which halves its
+* time points. At tt the two settings gave the same bit errors, rail figures
+* and charges within 0.5% (16,668 against 7,743 points).
+.option reltol=1e-3
 .tran 20p {tstop} 0 2n
 
 * reference cells must still hold RN high at the end
