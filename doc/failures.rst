@@ -233,7 +233,7 @@ accesses after a wake fail (35 bit errors at ff and 1.08 V).
 in CI was cut to the critical row, and the full 16-row pattern is the make
 target macro-full, not run in this issue.
 The macro bench at tt (`signoff sim ... macro --corner tt`, one thread,
-schematic) spent 16,668 time points and 1,603 s with the kit's reltol of
+schematic) spent 16,668 time points and 1,603 s with the project's reltol of
 1e-4, and 7,743 points and 753 s with 1e-3, for 48 bit errors in both and
 rail figures and charges within 0.5%. The macro bench now sets reltol to 1e-3
 for itself; every other bench keeps 1e-4.
