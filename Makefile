@@ -69,6 +69,22 @@ macro-full:
 	rm -f $(BENCH_INC)
 
 
+# Each block's shortest bench at the crossings of the corner ranges, once, for
+# the record in doc/crossings.rst. Nominal runs, no mismatch samples.
+CROSS_CORNERS ?= ff_low sf_hot fs_cold ss_rc_fast ff_rc_slow
+CROSS_BENCHES ?= por vwl_loop vbl_loop column read stability
+CROSS_JOBS    ?= 2
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@status=0; for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 -j $(CROSS_JOBS) \
+	        > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep '^row \|error' $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
+
 # ------------------------------------------------------------------------------
 # Layout rules
 # ------------------------------------------------------------------------------

@@ -85,3 +85,41 @@ the 0.6 um channel keeps its leakage near 1.4 nA a cell at ff and 105 C.
 
 The stability bench measures what this choice gives in the macro's own
 read and write conditions; its figures are in the README.
+
+3 Retention level
+=================
+
+In standby each cell has one NMOS off with its gate on VSSA, the same rail as
+its source, so VSSA gives that device body bias and a smaller drain voltage
+but no negative gate drive. The table below is the second part of the
+output of ``make devices`` (sg13_lv_nmos, ff, 105 C, gate on source, drain
+at 1.32 V or at 0.70 V, currents in pA per um of width).
+
+.. table:: Schematic runs of scripts/devices.tcl, cell NMOS off-current
+
+   ======= ======= ======= ======= ======= ======= ======= =======
+   Drain   L (um)  VSSA    VSSA    VSSA    VSSA    VSSA    VSSA
+   (V)             0.0 V   0.1 V   0.2 V   0.3 V   0.4 V   0.5 V
+   ======= ======= ======= ======= ======= ======= ======= =======
+   1.32    0.50    25402   16968   11493   7859    5407    3731
+   1.32    0.85    23918   16040   10903   7483    5170    3586
+   1.32    1.00    22556   15141   10303   7078    4896    3401
+   1.32    1.50    18480   12431   8476    5836    4048    2821
+   0.70    0.50    18538   11780   7500    4759    2984    1835
+   0.70    0.85    18121   11632   7491    4821    3079    1940
+   0.70    1.00    17275   11119   7183    4641    2978    1889
+   0.70    1.50    14519   9402    6117    3987    2587    1664
+   ======= ======= ======= ======= ======= ======= ======= =======
+
+The 272 cells of the array (256 and the reference row) with the 2 um x
+0.85 um NMOS follow from it. With the bitlines at VDD and VSSA at VSS they
+leak 13.0 uA. The footer's 0.3 V cuts that to 4.1 uA, and a bitline level
+of 0.70 V with VSSA at 0.3 V gives 2.6 uA. The most favourable pair in the
+table, 0.70 V on the bitlines over 0.5 V on VSSA, still gives 1.06 uA, above
+the cells' 0.6 uA share of the standby budget. A longer channel lowers the
+current by at most a quarter, and a channel near 0.13 um, which leaks far
+less, has a threshold near 0.54 V at ss and -40 C, where the write already
+fails with 0.33 V. These figures hold the cells alone, before the PMOS
+leakage (about 1.4 nA a cell) and the bitline switches. The standby row at
+3 uA therefore needs both a retention level well below VDD on the bitlines
+and VSSA, and the logic and the bias blocks held to about 2 uA together.
