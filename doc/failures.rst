@@ -85,7 +85,26 @@ tt. The write of the inverse checkerboard then fails in the macro bench
 restored within the cycle is needed.
 
 **Slow wake.** The ota settles its 25 pF V_WL rail in 2 to 4 us. The macro
-bench stops the clock for 4 us after the first wake; the wake row is open.
+bench stopped the clock for 4 us after the first wake; the wake row is open.
+Two attempts on branches (not on main) are recorded here with their single
+`signoff sim` runs on the schematic.
+
+1. Branch wip-rails: a class-AB ota and charge-shared rails in vwl_gen and
+   vbl_gen. The wake bench settled in 17.6 ns at ff but 39 ns at tt and
+   140 ns at ss, because VRD from sense_bias took 100 to 300 ns, and the
+   NMOS half of the vbl_gen charge-share switch leaked 8 uA at ff.
+2. Branch wip-wake: wip-rails merged with the sense_bias rework (a diode
+   replica for VBP, VPC held at VDD in standby), a held gate on the read
+   level amplifier, wake kicks from a delayed enable and a PMOS-only share
+   switch. The wake bench settled in 17.0 ns (tt), 16.3 (ss), 19.9 (sf),
+   28.7 (fs) and 48.1 ns (ff); at ff the V_BL ota has about 30 mV of
+   systematic offset, so the charge-shared V_BL lands 40 mV off and its
+   4 MHz loop closes the rest slowly. Every loop kept at least 71 degrees.
+   The standby bench at ff rose from 10.6 to 16.2 uA, mostly because the
+   bitlines are now held at VDD in standby, and with CEN low the generators
+   and sense bias draw 462 uA against 372 uA on main at tt (operating
+   point). Both rises break the rule that a change must not raise the
+   standby or power figures, so the branch was not merged.
 
 **Power detector spread.** Release of REFSET ranges from 0.64 to 1.08 V over
 corners and ramps, outside 0.6 to 1.0 V at ss and sf with a 1 us ramp.
