@@ -23,11 +23,16 @@ xpor  rset vssa refset rst_n vdd 0 por
 * Timing: one write of the kit-cell pulse timer
 * ------------------------------------------------------------------------------
 * The timer and its buffers are powered from vddl, which rises in the first
-* 2 ns, so the operating point is solved with the kit flops unpowered.
+* 2 ns, so the operating point is solved with the kit flops unpowered. The
+* start flops glitch while vddl rises, and at ff and 105 C that wave was still
+* in the write chain at 5 ns, where its last tap held the start flop cleared
+* and the first clock edge was lost. The first edge is therefore at tstart,
+* after the chains have drained.
 
+.param tstart=15n
 vddl vddl 0 pwl(0 0 2n {vdd})
 
-vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
+vclk clk_src 0 pwl(0 0 {tstart} 0 {tstart+0.1n} {vdd} {tstart+10n} {vdd} {tstart+10.1n} 0)
 rclk clk_src clk 100
 vreq req_src 0 {vdd}
 rreq req_src req 100
@@ -157,29 +162,29 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .ic v(xd.xc15.dn)={vdd} v(xd.xc15.dnb)=0
 .ic v(xd.xref.dnb)={vdd} v(xd.xref.dn)=0
 
-.tran 20p 25n 0 0.5n
+.tran 20p {tstart+20n} 0 0.5n
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 * The written cell, its neighbour in row 14 and the reference cell are read
 * from their nodes at the end.
-.meas tran dn15_a find v(xa.xc15.dn) at=24n
-.meas tran dn14_a find v(xa.xc14.dn) at=24n
-.meas tran rn_a find v(xa.xref.dnb) at=24n
-.meas tran dn15_b find v(xb.xc15.dn) at=24n
-.meas tran dn14_b find v(xb.xc14.dn) at=24n
-.meas tran rn_b find v(xb.xref.dnb) at=24n
-.meas tran dn15_c find v(xc.xc15.dn) at=24n
-.meas tran dn14_c find v(xc.xc14.dn) at=24n
-.meas tran rn_c find v(xc.xref.dnb) at=24n
-.meas tran dn15_d find v(xd.xc15.dn) at=24n
-.meas tran dn14_d find v(xd.xc14.dn) at=24n
-.meas tran rn_d find v(xd.xref.dnb) at=24n
+.meas tran dn15_a find v(xa.xc15.dn) at={tstart+19n}
+.meas tran dn14_a find v(xa.xc14.dn) at={tstart+19n}
+.meas tran rn_a find v(xa.xref.dnb) at={tstart+19n}
+.meas tran dn15_b find v(xb.xc15.dn) at={tstart+19n}
+.meas tran dn14_b find v(xb.xc14.dn) at={tstart+19n}
+.meas tran rn_b find v(xb.xref.dnb) at={tstart+19n}
+.meas tran dn15_c find v(xc.xc15.dn) at={tstart+19n}
+.meas tran dn14_c find v(xc.xc14.dn) at={tstart+19n}
+.meas tran rn_c find v(xc.xref.dnb) at={tstart+19n}
+.meas tran dn15_d find v(xd.xc15.dn) at={tstart+19n}
+.meas tran dn14_d find v(xd.xc14.dn) at={tstart+19n}
+.meas tran rn_d find v(xd.xref.dnb) at={tstart+19n}
 .meas tran bit_errors param='(dn15_a>vdd/2)+(dn14_a>vdd/2)+(rn_a<vdd/2)+(dn15_b>vdd/2)+(dn14_b<vdd/2)+(rn_b<vdd/2)+(dn15_c<vdd/2)+(dn14_c>vdd/2)+(rn_c<vdd/2)+(dn15_d<vdd/2)+(dn14_d<vdd/2)+(rn_d<vdd/2)'
-.meas tran vbl_start find v(vbl) at=5n
-.meas tran vbl_high max v(vbl) from=5n to=24n
-.meas tran vbl_low min v(vbl) from=5n to=24n
+.meas tran vbl_start find v(vbl) at={tstart}
+.meas tran vbl_high max v(vbl) from={tstart} to={tstart+19n}
+.meas tran vbl_low min v(vbl) from={tstart} to={tstart+19n}
 .meas tran vbl_droop_mv param='max(vbl_high-vbl_start,vbl_start-vbl_low)*1e3'
 
 * Flip time of each written cell from its wordline edge, against that pulse.

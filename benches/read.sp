@@ -23,11 +23,15 @@ xpor  rset vssa refset rst_n vdd 0 por
 * Timing: one read of the kit-cell pulse timer
 * ------------------------------------------------------------------------------
 * The timer and its buffers are powered from vddl, which rises in the first
-* 2 ns, so the operating point is solved with the kit flops unpowered.
+* 2 ns, so the operating point is solved with the kit flops unpowered. The
+* first clock edge waits until tstart, because the start flops glitch while
+* vddl rises and that wave must drain from the chains first, as in the column
+* bench.
 
+.param tstart=15n
 vddl vddl 0 pwl(0 0 2n {vdd})
 
-vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
+vclk clk_src 0 pwl(0 0 {tstart} 0 {tstart+0.1n} {vdd} {tstart+10n} {vdd} {tstart+10.1n} 0)
 rclk clk_src clk 100
 vreq req_src 0 {vdd}
 rreq req_src req 100
@@ -150,29 +154,29 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .ic v(xd.xref.dnb)={vdd} v(xd.xref.dn)=0
 .ic v(xd.xvsa.qi)=0 v(xd.xvsa.qib)={vdd}
 
-.tran 20p 20n 0 0.5n
+.tran 20p {tstart+15n} 0 0.5n
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-.meas tran t_wl when v(WLRW15)='vdd/8' rise=1
-.meas tran t_sae when v(sae)='vdd/2' rise=1 td=4n
-.meas tran t_a when v(qa)='vdd/2' fall=1
-.meas tran cso_a find v(xa.cso) when v(sae)='vdd/10' rise=1 td=4n
-.meas tran csob_a find v(xa.csob) when v(sae)='vdd/10' rise=1 td=4n
-.meas tran q_a find v(qa) at=19.5n
-.meas tran t_b when v(qb)='vdd/2' fall=1
-.meas tran cso_b find v(xb.cso) when v(sae)='vdd/10' rise=1 td=4n
-.meas tran csob_b find v(xb.csob) when v(sae)='vdd/10' rise=1 td=4n
-.meas tran q_b find v(qb) at=19.5n
-.meas tran t_c when v(qc)='vdd/2' rise=1
-.meas tran cso_c find v(xc.cso) when v(sae)='vdd/10' rise=1 td=4n
-.meas tran csob_c find v(xc.csob) when v(sae)='vdd/10' rise=1 td=4n
-.meas tran q_c find v(qc) at=19.5n
-.meas tran t_d when v(qd)='vdd/2' rise=1
-.meas tran cso_d find v(xd.cso) when v(sae)='vdd/10' rise=1 td=4n
-.meas tran csob_d find v(xd.csob) when v(sae)='vdd/10' rise=1 td=4n
-.meas tran q_d find v(qd) at=19.5n
+.meas tran t_wl when v(WLRW15)='vdd/8' rise=1 td={tstart-1n}
+.meas tran t_sae when v(sae)='vdd/2' rise=1 td={tstart-1n}
+.meas tran t_a when v(qa)='vdd/2' fall=1 td={tstart-1n}
+.meas tran cso_a find v(xa.cso) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran csob_a find v(xa.csob) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran q_a find v(qa) at={tstart+14.5n}
+.meas tran t_b when v(qb)='vdd/2' fall=1 td={tstart-1n}
+.meas tran cso_b find v(xb.cso) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran csob_b find v(xb.csob) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran q_b find v(qb) at={tstart+14.5n}
+.meas tran t_c when v(qc)='vdd/2' rise=1 td={tstart-1n}
+.meas tran cso_c find v(xc.cso) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran csob_c find v(xc.csob) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran q_c find v(qc) at={tstart+14.5n}
+.meas tran t_d when v(qd)='vdd/2' rise=1 td={tstart-1n}
+.meas tran cso_d find v(xd.cso) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran csob_d find v(xd.csob) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran q_d find v(qd) at={tstart+14.5n}
 .meas tran access_ns param='max(max(t_a,t_b),max(t_c,t_d))*1e9-t_wl*1e9'
 .meas tran read_errors param='(q_a>vdd/2)+(q_b>vdd/2)+(q_c<vdd/2)+(q_d<vdd/2)'
 .meas tran sense0_mv param='min(csob_a-cso_a,csob_b-cso_b)*1e3'

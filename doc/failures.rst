@@ -152,6 +152,19 @@ the pulse lasts 3.38 ns (both at 0.15 VDD), so the write at tt succeeds only
 because the cell regenerates after its wordline has fallen. At ss and -40 C
 neither written cell flips. The row write_flip (0.7 of the pulse) is open.
 
+**First clock edge lost at ff.** At ff and 105 C the column bench gave no
+wordline pulse and the read bench no read, so write_flip, write_typical and
+read_access had no value there; the same held at every hot crossing. The
+start flops of pulse_timer glitch to about 0.3 V while their supply vddl
+rises, and the glitch runs down the delay chain. At ff its last tap was
+still high at 8.3 ns and held the write start flop cleared through the
+first clock edge at 5 ns. In the macro the power detector holds the reset
+for far longer than the chain takes to drain, so only the benches were
+wrong. Both benches now give the first clock edge at 15 ns. At ff the
+column bench then gave 0 bit errors and a flip ratio of 0.77, and the read
+bench at 105 C and 1.08 V read all four values with 6.26 ns of access time
+(`signoff sim` runs, schematic).
+
 **Write at ss, three attempts.** Each attempt ran the column bench at ss,
 -40 C and 1.08 V by hand (the deck that `signoff sim ... column --corner ss`
 writes), with V_WL and V_BL forced by ideal sources in place of the two
