@@ -75,9 +75,9 @@ four reads of the read bench gave no output edge.
 The crossings add no new kind of failure to those already open at the
 sign-off corners. Every cold read fails, whatever the MOS corner, as in the
 sign-off runs, and the write fails wherever the NMOS is slow and cold (fs at
--40 C and ss with fast resistors). sf at 105 C fails its reads at both ends,
-which the sign-off corners do not show, and the detector bench at fs and
--40 C does not complete its 1 ms ramp. These stay under the open rows
+-40 C and ss with fast resistors). sf at 105 C also fails its read at its
+own temperature. The one new failure is the detector bench at fs and -40 C,
+which does not complete its 1 ms ramp. These stay under the open rows
 read_access, sense_errors, write_flip and the pattern rows in the pending
 list. The loops keep at least 69 degrees and the detector releases inside
 0.6 to 1.0 V at every crossing that completed.
