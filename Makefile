@@ -5,15 +5,17 @@
 SHELL   := bash
 XSCHEM  ?= xschem
 TCLSH   ?= tclsh
+MAGIC   ?= magic
 BUILD   := build
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/sense_column.spice
+LAYOUT  := $(BUILD)/layout/sense_column.gds
 
 BENCH_INC := $(BUILD)/bench/macro_pattern.inc
 
-.PHONY: all netlists logic benches test clean
+.PHONY: all netlists logic benches layout test clean
 .NOTPARALLEL:
-all: netlists logic benches
+all: netlists logic benches layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -32,10 +34,37 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING\|FLOATING' $@ >&2 || { echo "$@ has a missing symbol or a floating pin" >&2; rm -f $@; exit 1; }
 
+# The sense column is hand-written SPICE, read by sign-off from the same folder
+$(BUILD)/netlist/sense_column.spice: spice/sense_column.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
 # Generators carry a copy of the ota in their netlists
 $(BUILD)/netlist/vwl_gen.spice $(BUILD)/netlist/vbl_gen.spice: xschem/ota.sch xschem/ota.sym
 
 -include rtl/logic.mk
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The script reads the sizes and nets of its devices from the leaf netlists.
+
+layout: $(LAYOUT)
+
+$(BUILD)/layout/sense_column.gds: layout/sense_column.tcl $(BUILD)/netlist/cell4t.spice \
+                                  $(BUILD)/netlist/csa.spice $(BUILD)/netlist/vsa.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && NETLIST_DIR=$(abspath $(BUILD)/netlist) LAYOUT_GDS=$(abspath $@) \
+	    $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $(abspath $<) > sense_column.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/sense_column.log)" >&2; exit 1; }
+
+# The committed picture of the layout
+PYTHON_EXE ?= python3
+.PHONY: layout-plot
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $< doc/sense_column.png
 
 # ------------------------------------------------------------------------------
 # Bench stimulus

@@ -269,3 +269,51 @@ schematic) spent 16,668 time points and 1,603 s with the project's reltol of
 1e-4, and 7,743 points and 753 s with 1e-3, for 48 bit errors in both and
 rail figures and charges within 0.5%. The macro bench now sets reltol to 1e-3
 for itself; every other bench keeps 1e-4.
+
+1.5 Sense column layout
+-----------------------
+
+Each entry below was met on the extracted sense column in the read bench at
+tt (``signoff sim signoff/moclatch.toml read --corner tt --samples 0``) or in
+ngspice runs of that bench's deck with the extracted netlist edited by hand.
+
+**One track a net in each channel.** The first layout gave every net its own
+track in each channel, ran every track out to a spine beside the rows, and
+put 85 fF on CSO and 160 fF on the write delay nodes. The read signal fell to
+5 mV. Tracks now share a row of the channel where they do not overlap, the
+sense nets take the rows nearest the devices, and each spine stands near the
+middle of its terminals, which brought CSO to 23 fF. The bitline spines run
+over the cells, which halved the bitline wiring to about 65 fF.
+
+**I0 source split into fingers.** The layout first drew MPB1 and MPB2 (32 um
+by 1 um) as eight 4 um fingers each. In the kit's models the fingers carry
+visibly less current than the single 32 um finger of the schematic, and CSO
+sat near 0.86 V with 3.4 mV of signal on a read of 1 even with every wiring
+capacitor taken out of the extracted netlist. Merging the fingers back in that
+netlist restored 25 mV, while merging any other split devices did not. MPB1
+and MPB2 are now one finger each, as the schematic gives them.
+
+**Sense latch offset from its wiring.** With every vsa source on the left and
+the two halves of the latch at different places in the NMOS and PMOS rows, O
+and OB carried 11.5 and 13.8 fF of wiring, QI and QIB 11.3 and 18.9 fF, and
+the latch read 1 with 42 mV at its inputs. The vsa is now mirrored about its
+tail with the sources and drains of its right half exchanged, both rows are
+padded onto one axis, and the second spine of each pair takes the mirror of
+the first one's slot. O and OB then carry 10.1 and 10.7 fF, and the read at tt
+has no error.
+
+**Write of 1 on the extracted column.** On the schematic the lone 1 among
+zeros of the column bench flips 3.66 ns after the WL_RW edge, already after
+its 3.38 ns pulse (write_flip is open). On the extracted column at tt it does
+not flip at all, so write_typical misses with one bit error
+(``signoff sim signoff/moclatch.toml column --corner tt --samples 0``). Taking
+either the bitline capacitors (about 65 fF each) or the cells' DN and DNB
+capacitors (5.4 fF each) out of the extracted netlist lets it flip, at 3.99
+and 3.42 ns, so the write sits on an edge that either load tips. Drawing each
+cell's own spines near the middle of its terminals took DN from 9.2 to 5.4 fF
+and was not enough. Not fixed: the write overdrive or its pulse must grow, and
+the cell pitch of 9.465 um gives bitlines about five times the 12 fF that the
+schematic estimated. Because write_typical is a met row, the layout key of
+the sense column is not yet in signoff/moclatch.toml, and the macro, read and
+column benches in CI still simulate the schematic with its 12 fF estimate.
+The drawn column is checked in its own configuration.

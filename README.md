@@ -53,8 +53,8 @@ C`, marked sim). The table of the latest whole run lands in
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 67.6 deg | ff | CI | met |
 | vbl_phase_margin | at least 60 deg | 102.3 deg | ss | CI | met |
-| wake | at most 20 ns | no bench yet (about 2 to 4 us) | | | open |
 | por_release | 0.6 to 1.0 V | 0.708 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | sim por | met |
+| wake | at most 20 ns | 2 to 4 us on main; 48.1 ns on branch wip-wake | ff | sim wake (branch) | open |
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
 | read_typical (project row) | 0 read errors | 0 | tt | CI | met |
@@ -101,6 +101,52 @@ current averaged from 1.4 to 1.6 us) with the plan's split.
 The footer lifts VSSA to 0.31 V while the bitlines float to 0.55 V, and the
 current still drifts by 1.8% over the last 0.2 us.
 
+### 2.3 Sense column layout
+
+The sense column (16 cells, the reference cell, csa and vsa) is drawn by
+`layout/sense_column.tcl` in Magic from the kit's own device generators. The
+script reads every device's size and nets from the leaf netlists that make
+writes from the schematics, so it holds only the placement. Devices stand in
+rows; each row has a channel of Metal3 tracks below it for sources, drains
+and ties and one above it for gates, reached by Metal2 risers, and Metal4
+spines join a net's tracks across channels. The 17 cells are drawn alike at
+one pitch of 9.465 um, with the reference cell on top and its bitlines
+exchanged at the spines. MP5 to MP8 and MN5 to MN8 are split into two units
+each and placed in one-dimensional common centroid (ABCDDCBA) with a dummy at
+each end. The vsa is mirrored about its tail. The layout is shown in
+`doc/sense_column.png` (written by `make layout-plot`). Its netlist for LVS,
+`spice/sense_column.spice`, repeats the cells and sense stages of the column
+in `spice/column.spice`.
+
+The table gives the layout's figures. DRC, LVS and area come from `signoff
+run signoff/sense_column.toml`; the rule figures from `make layout-rules
+GDS=build/layout/sense_column.gds`, the project's own measure of LU.b and of
+the wide-metal spacing; the simulated figures from runs of the read and
+column benches with the sense column's layout key set, which simulates the
+extracted column (capacitance only) with every other block as its schematic.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area (sense_column.area_um2) | 21580 um2, 95.4 um x 226.3 um | signoff run, layout |
+| DRC, kit deck | 0 errors | signoff run |
+| LVS | match | signoff run |
+| LU.b, largest distance from N+ to a tie | 14.83 um, 0 violations | make layout-rules |
+| Wide-metal spacing | 0 violations (smallest space beside a wide Metal1 line 0.85 um) | make layout-rules |
+| Read errors at tt | 0 | read bench, extracted column |
+| Access time at tt | 5.80 ns (5.42 ns on the schematic) | read bench, extracted column |
+| Sense signal at tt | 17.6 mV (23.0 mV on the schematic) | read bench, extracted column |
+| Write errors at tt | 1 (0 on the schematic) | column bench, extracted column |
+
+The extracted wiring adds about 24 fF to CSO, 31 fF to CSOB and 65 fF to each
+bitline against the schematic's 12 fF estimate. With it the lone 1 among
+zeros of the column bench no longer flips at tt, so write_typical, a met row,
+would fail. The layout key is therefore not yet in signoff/moclatch.toml, and
+CI still simulates the schematic column; the item stands in `signoff/pending`
+(layout-key). The configuration of the sense column alone passes DRC, LVS and
+extraction and catches its planted layout fault, but its own read row fails
+(2, 4 and 1 read errors at tt, ss and ff), because its deck drives the bias
+rails, V_WL and the read timing from fixed sources; that row is pending too.
+
 ## 3 Use
 
 The main job, the whole macro writing and reading its pattern at the typical
@@ -116,16 +162,28 @@ The tests (tcltest suites of the project's own scripts and measurements):
 
     make test
 
-CI (`bash .ci/run`) builds everything, runs `make test`, then `signoff run
-signoff/moclatch.toml` whole, and prints the open items and each bench's wall
-time.
+The sense column's own sign-off (DRC, LVS and its read row on the
+extraction) and the project's layout rule measure:
+
+    make && signoff run signoff/sense_column.toml
+    make layout-rules GDS=build/layout/sense_column.gds
+
+Each block's shortest bench at the crossings of the corner ranges
+(doc/crossings.rst) is a record run:
+
+    make crossings
+
+CI (`bash .ci/run`) builds everything, runs `make test` and the layout rule
+measure, then `signoff run` whole on every configuration in signoff/, and
+prints the open items and each bench's wall time.
 
 ## 4 Tools
 
 The project needs `signoff`, the sign-off tool installed on the machine; only
 a last line of `SIGNOFF PASS` from it is signed off. It also uses xschem,
-Yosys with read_slang, Icarus Verilog, ngspice with its d_cosim code model and
-the IHP SG13G2 PDK under `$PDK_ROOT`, all of which come with the machine, and
+Yosys with read_slang, Icarus Verilog, ngspice with its d_cosim code model,
+Magic, KLayout's Python module (for the layout picture) and the IHP SG13G2
+PDK under `$PDK_ROOT`, all of which come with the machine, and
 Tcl with tcltest, make and patch from Debian's packages.
 
 ## 5 Layout of the project
@@ -135,11 +193,13 @@ Tcl with tcltest, make and patch from Debian's packages.
 | xschem/ | Leaf blocks as xschem schematics and symbols |
 | spice/ | Upper levels: column, slice, macro, and the co-simulated logic wrapper |
 | rtl/ | Logic in SystemVerilog: ctrl_core, pulse_timer, ctrl_buffers, moclatch_ctrl |
-| scripts/ | Tcl: synthesis, netlist typing, stability measurement, device table |
+| scripts/ | Tcl: synthesis, netlist typing, stability measurement, device table, layout rule measure |
+| layout/ | Magic Tcl script of the drawn sense column and its picture script |
+| records/ | Configuration of the record runs at the crossings |
 | benches/ | ngspice decks of every bench, and the pattern generator of the macro bench |
 | signoff/ | Sign-off configuration, the copied limits and the pending list |
 | tests/ | tcltest suites, their cases and the planted faults |
-| doc/ | Device table, review table and design failures |
+| doc/ | Device table, review table, design failures, crossings and the layout picture |
 
 The leaf schematics were first typed out as text with small typing aids kept
 outside the project and are maintained as xschem sources. The files under
