@@ -44,7 +44,7 @@ C`, marked sim). The table of the latest whole run lands in
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | not measured: reads fail in 9 of 10 runs | -40 and 105 C, 1.08 V | CI | open |
+| read_access, WL_RW to latch output | at most 8 ns | reads fail at -40 C at every corner run; 6.26 ns (ff) and 7.2 ns (fs) at 105 C | -40 and 105 C, 1.08 V | sim read | open |
 | pattern, checkerboard and inverse | 0 bit errors | 56 (48 at tt, 35 at ff and 1.08 V) | ss | CI 4063cab | open, see section 2.1 |
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
@@ -58,7 +58,7 @@ C`, marked sim). The table of the latest whole run lands in
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
 | read_typical (project row) | 0 read errors | 0 | tt | CI | met |
-| write_typical (project row) | 0 bit errors | 0, V_BL droop 21 mV | tt | sim column | met |
+| write_typical (project row) | 0 bit errors | 0, V_BL droop 21 mV; 1 on the extracted column | tt | sim column | met on the schematic |
 | write_flip (project row) | flip within 0.7 of its pulse | 1.08 at tt, no flip at ss | tt, ss | sim column | open |
 
 The CI sign-off run of commit e9dda95 took 57 minutes on 8 cores and 353
