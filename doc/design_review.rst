@@ -9,7 +9,8 @@ The table lists every finding raised against the plan, with the failing case,
 its severity, the fix taken or the reason for none, and the test or run that
 covers it. R1 to R11 came from the first review of the plan, C1 to C3 from the
 second, N1 to N5 from simulation of the first cut, and F1 to F11 and G1 to G5
-from the review of the first cut and of the changed plan. Where the covering run
+from the review of the first cut and of the changed plan, and P1 to P3 from
+the layout and the crossing runs of this issue. Where the covering run
 is not built yet, the item stands in signoff/pending.
 
 .. table:: Findings
@@ -94,4 +95,13 @@ is not built yet, the item stands in signoff/pending.
                                                                    bitline retention level must carry the rest
    G5   All 16 words in the whole macro take about 185   serious   Pattern split into macro and column_pattern      column_pattern bench not built yet (pending)
         CPU-minutes a run                                          benches
+   P1   The drawn column's bitlines carry about 65 fF,   serious   None yet: the layout key waits, and the write    column bench on the extracted column (1 bit
+        five times the 12 fF estimate, and the lone 1              overdrive or pulse must grow (write_flip)        error at tt, layout-key pending)
+        among zeros no longer flips at tt
+   P2   The column and read benches lost their first     serious   First clock edge at 15 ns, after the chains      column and read benches at ff and at every hot
+        clock edge at hot corners: a power-up glitch               drain                                            crossing (doc/crossings.rst)
+        ran down the timer chain and held the start
+        flop cleared
+   P3   The por bench at fs and -40 C stops with         minor     None yet                                         make crossings (pending crossings:por:fs_cold)
+        timestep too small on the 1 ms ramp
    ==== ================================================ ========= ================================================ ================================================
