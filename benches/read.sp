@@ -24,11 +24,12 @@ xpor  rset vssa refset rst_n vdd 0 por
 * ------------------------------------------------------------------------------
 * The timer and its buffers are powered from vddl, which rises in the first
 * 2 ns, so the operating point is solved with the kit flops unpowered. The
-* first clock edge waits until tstart, because the start flops glitch while
-* vddl rises and that wave must drain from the chains first, as in the column
-* bench.
+* first clock edge stays at 5 ns, although at ff and 105 C the wave of the
+* start flops' power-up glitch still holds it off there, because at tt the
+* read signal falls as the edge moves later (23.7 mV at 5 ns, 12 mV at 10 ns,
+* a misread at 15 ns) and that drift is not yet understood.
 
-.param tstart=15n
+.param tstart=5n
 vddl vddl 0 pwl(0 0 2n {vdd})
 
 vclk clk_src 0 pwl(0 0 {tstart} 0 {tstart+0.1n} {vdd} {tstart+10n} {vdd} {tstart+10.1n} 0)

@@ -31,10 +31,10 @@ and their figures are in the README.
 =========
 
 All figures are from the schematic. The por, loop and stability benches ran
-on commit 96ac313, and the column and read benches on commit eb47239, after
-their first clock edge was moved past the drain of the timer chains (the
-first run of those two benches lost that edge at every hot corner, see the
-design failures).
+on commit 96ac313, and the column and read benches on commit eb47239, with
+their first clock edge at 15 ns, after the drain of the timer chains (with
+the edge at 5 ns both lost it at every hot corner). The read bench went back
+to 5 ns afterwards, because at tt the later edge misreads (design failures).
 
 .. table:: Power detector and loops
 

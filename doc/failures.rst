@@ -160,10 +160,15 @@ rises, and the glitch runs down the delay chain. At ff its last tap was
 still high at 8.3 ns and held the write start flop cleared through the
 first clock edge at 5 ns. In the macro the power detector holds the reset
 for far longer than the chain takes to drain, so only the benches were
-wrong. Both benches now give the first clock edge at 15 ns. At ff the
-column bench then gave 0 bit errors and a flip ratio of 0.77, and the read
-bench at 105 C and 1.08 V read all four values with 6.26 ns of access time
-(`signoff sim` runs, schematic).
+wrong. The column bench now gives the first clock edge at 15 ns, and at ff
+it then gave 0 bit errors and a flip ratio of 0.77. The read bench with the
+same change read all four values at ff, 105 C and 1.08 V with 6.26 ns of
+access time, but the CI run of commit 5587434 showed that at tt it then
+misreads a 1 (2 mV of signal). Single runs at tt gave 23.7 mV of signal with
+the first edge at 5 ns and 12 mV at 10 ns, so the read path drifts after
+power-up in a way that is not yet found. The read bench keeps its edge at
+5 ns, so its hot runs still lose that edge and give no read (`signoff sim`
+runs, schematic).
 
 **Write at ss, three attempts.** Each attempt ran the column bench at ss,
 -40 C and 1.08 V by hand (the deck that `signoff sim ... column --corner ss`

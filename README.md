@@ -44,7 +44,7 @@ C`, marked sim). The table of the latest whole run lands in
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | reads fail at -40 C at every corner run; 6.26 ns (ff) and 7.2 ns (fs) at 105 C | -40 and 105 C, 1.08 V | sim read | open |
+| read_access, WL_RW to latch output | at most 8 ns | reads fail at -40 C at every corner run; 7.2 ns at fs, 105 C; 6.26 ns at ff, 105 C with the first clock edge at 15 ns | -40 and 105 C, 1.08 V | sim read | open |
 | pattern, checkerboard and inverse | 0 bit errors | 56 (48 at tt, 35 at ff and 1.08 V) | ss | CI 4063cab | open, see section 2.1 |
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
