@@ -70,6 +70,40 @@ the write trip to the read trip (75 and 82 mV at tt, 1.08 V).
 pulses were lengthened from 4 to 10 delay cells, which is enough at tt and ff.
 The slow corner is still open.
 
+**Write chain too slow to drain.** With 10 delay cells a pulse the 1 over 0
+flipped 3.58 ns after its WL_RW edge at tt against a 3.38 ns pulse (flip ratio
+1.06), and 4.78 ns after it at fs against 4.50 ns. Longer pulses did not fit
+the cycle, because the start flop is cleared by the chain's last tap and stays
+cleared until the low level has run down the whole chain again. At ss the
+23-cell chain already ended 10.8 ns after the clock edge and needed as long
+again to drain, so a write in the next cycle would have been lost. Every
+fourth tap of the write chain, and every tap that shapes a pulse, is now an
+AND gate with the start flop's output, so the chain empties within four cells
+of the clear. The pulses are 16 cells long. The column bench
+(``signoff sim signoff/moclatch.toml column --corner C``, schematic) then gave
+these figures.
+
+.. table:: Column bench with 16-cell write pulses (schematic)
+
+   ======  ==========  =============  ==========  ============================
+   Corner  Bit errors  WL_RW pulse    Flip ratio  WL_W falls after clock edge
+   ======  ==========  =============  ==========  ============================
+   tt      0           5.82 ns        0.61        13.6 ns
+   ff      0           5.19 ns        0.45        not read
+   fs      0           7.73 ns        0.61        17.96 ns
+   sf      0           6.38 ns        0.94        not read
+   ss      2           7.40 ns        no flip     17.6 ns
+   ======  ==========  =============  ==========  ============================
+
+The sf write now succeeds, but its flip ratio misses 0.7, and at ss neither
+written cell flips (the levels, see the write attempts below). In the column
+bench the supply charge from the clock edge to 20 ns later rose from 10.1 to
+10.8 pC for its four columns at tt. The macro bench at tt gave a write cycle of
+34.7 pC against 24.8 pC with the old chain, but in that run V_BL was near
+0.3 V and V_WL near 0.1 V at the measured write, because the generators had
+not woken (see the slow wake), so that figure does not stand for a write at
+the right levels (ngspice runs of the macro deck at tt, schematic, by hand).
+
 1.3 Generators, standby and power-up
 ------------------------------------
 

@@ -13,8 +13,9 @@ module pulse_timer #(
     parameter int TS_CELLS = 2,     // SAE high
     parameter int TE_CELLS = 1,     // REFSET held after REF falls
     parameter int TW_CELLS = 2,     // bitline lowered
-    parameter int TP_CELLS = 10,    // each wordline pulse of a write
-    parameter int TG_CELLS = 1      // gap between the write pulses
+    parameter int TP_CELLS = 16,    // each wordline pulse of a write
+    parameter int TG_CELLS = 1,     // gap between the write pulses
+    parameter int TH_CELLS = 4      // longest ungated run of the write chain
 ) (
     input  logic gated_clk,
     input  logic rst_n,
@@ -83,8 +84,26 @@ module pulse_timer #(
         sg13g2_dlygate4sd3_1 delay (.X(read_tap[i + 1]), .A(read_tap[i]));
     end
 
+    // The write pulses fill most of the cycle, so the chain must not drain
+    // one cell at a time, or its last tap would still hold the start flop
+    // cleared at the next clock edge. Every tap that shapes a pulse, and every
+    // TH_CELLS-th tap between them, is gated with the start flop's output, so
+    // the clear empties the chain within TH_CELLS cells.
     for (genvar i = 0; i < W4; i++) begin : write_chain
-        if (i >= W2 && i < W3) begin : gap
+        localparam bit GATED = ((i + 1) % TH_CELLS == 0) || (i + 1 == W1) ||
+                               (i + 1 == W2) || (i + 1 == W3) || (i + 1 == W4);
+        localparam bit GAP   = (i >= W2) && (i < W3);
+
+        if (GATED) begin : gated
+            logic delayed;
+
+            if (GAP) begin : gap
+                sg13g2_dlygate4sd1_1 delay (.X(delayed), .A(write_tap[i]));
+            end else begin : pulse
+                sg13g2_dlygate4sd3_1 delay (.X(delayed), .A(write_tap[i]));
+            end
+            sg13g2_and2_1 hold (.X(write_tap[i + 1]), .A(delayed), .B(write_tap[0]));
+        end else if (GAP) begin : gap
             sg13g2_dlygate4sd1_1 delay (.X(write_tap[i + 1]), .A(write_tap[i]));
         end else begin : pulse
             sg13g2_dlygate4sd3_1 delay (.X(write_tap[i + 1]), .A(write_tap[i]));

@@ -59,7 +59,7 @@ C`, marked sim). The table of the latest whole run lands in
 | model_access, logic and flow rows | | not built yet | | | open |
 | read_typical (project row) | 0 read errors | 0 | tt | CI | met |
 | write_typical (project row) | 0 bit errors | 0, V_BL droop 21 mV; 1 on the extracted column | tt | sim column | met on the schematic |
-| write_flip (project row) | flip within 0.7 of its pulse | 1.08 at tt, no flip at ss | tt, ss | sim column | open |
+| write_flip (project row) | flip within 0.7 of its pulse | no flip at ss, 0.94 at sf, 0.61 at tt and fs | ss, sf | sim column | open |
 
 The CI sign-off run of commit e9dda95 took 57 minutes on 8 cores and 353
 CPU-minutes. The run of commit 4063cab (marked CI 4063cab) took 48 minutes and 290
