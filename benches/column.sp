@@ -1,6 +1,5 @@
 * moclatch column bench: data-dependent writes of the critical row
 
-.include ../spice/column.spice
 .include ../build/logic/pulse_timer.spice
 
 .param vdd=1.2
@@ -66,30 +65,34 @@ xwref ref 0 cparasitic c=15f
 * ------------------------------------------------------------------------------
 * 0 into a column of zeros
 vwda wda 0 0
-xa WLRW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
+xa bl_a blb_a WLRW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
 + WLW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
-+ ref refset wda wr_en rd_en eqs sae vbi vbp vpc vbl qa vdd 0 column
++ ref refset rd_en wr_en eqs sae vbi vbp vpc cs_a csb_a qa vdd 0 sense_column
+xwa wda wr_en bl_a blb_a vbl vdd 0 write_driver
 xcqa qa 0 cap_cmim w=4u l=4u
 
 * 0 into a column of ones
 vwdb wdb 0 0
-xb WLRW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
+xb bl_b blb_b WLRW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
 + WLW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
-+ ref refset wdb wr_en rd_en eqs sae vbi vbp vpc vbl qb vdd 0 column
++ ref refset rd_en wr_en eqs sae vbi vbp vpc cs_b csb_b qb vdd 0 sense_column
+xwb wdb wr_en bl_b blb_b vbl vdd 0 write_driver
 xcqb qb 0 cap_cmim w=4u l=4u
 
 * a lone 1 among zeros
 vwdc wdc 0 {vdd}
-xc WLRW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
+xc bl_c blb_c WLRW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
 + WLW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
-+ ref refset wdc wr_en rd_en eqs sae vbi vbp vpc vbl qc vdd 0 column
++ ref refset rd_en wr_en eqs sae vbi vbp vpc cs_c csb_c qc vdd 0 sense_column
+xwc wdc wr_en bl_c blb_c vbl vdd 0 write_driver
 xcqc qc 0 cap_cmim w=4u l=4u
 
 * 1 over 1
 vwdd wdd 0 {vdd}
-xd WLRW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
+xd bl_d blb_d WLRW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
 + WLW15 vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
-+ ref refset wdd wr_en rd_en eqs sae vbi vbp vpc vbl qd vdd 0 column
++ ref refset rd_en wr_en eqs sae vbi vbp vpc cs_d csb_d qd vdd 0 sense_column
+xwd wdd wr_en bl_d blb_d vbl vdd 0 write_driver
 xcqd qd 0 cap_cmim w=4u l=4u
 
 * cell states

@@ -56,7 +56,10 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 .meas tran rn12 find v(xdut.xcore.xarray.xcol12.xref.dnb) at={tstop-1n}
 .meas tran rn13 find v(xdut.xcore.xarray.xcol13.xref.dnb) at={tstop-1n}
 .meas tran rn14 find v(xdut.xcore.xarray.xcol14.xref.dnb) at={tstop-1n}
-.meas tran rn15 find v(xdut.xcore.xarray.xcol15.xref.dnb) at={tstop-1n}
+* Column 15 holds the drawn sense column, which runs flat from its extraction
+* with its inner nodes joined by underscores. signoff renames probes only on
+* instances at the top of the deck, so this one is written as extracted.
+.meas tran rn15 find v(xdut.xcore.xarray.xcol15.xsc.xref_dnb) at={tstop-1n}
 .meas tran reference_errors param='(rn0<vdd/2)+(rn1<vdd/2)+(rn2<vdd/2)+(rn3<vdd/2)+(rn4<vdd/2)+(rn5<vdd/2)+(rn6<vdd/2)+(rn7<vdd/2)+(rn8<vdd/2)+(rn9<vdd/2)+(rn10<vdd/2)+(rn11<vdd/2)+(rn12<vdd/2)+(rn13<vdd/2)+(rn14<vdd/2)+(rn15<vdd/2)'
 .meas tran bit_errors param='read_errors_pattern+reference_errors'
 

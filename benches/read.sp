@@ -1,6 +1,5 @@
 * moclatch read bench: reads of 0 and 1 on the critical row, other cells all 0 or all 1
 
-.include ../spice/column.spice
 .include ../build/logic/pulse_timer.spice
 
 .param vdd=1.2
@@ -64,21 +63,25 @@ xwref ref 0 cparasitic c=15f
 * ------------------------------------------------------------------------------
 * Four columns: 0 on zeros, 0 on ones, 1 on zeros, 1 on ones
 * ------------------------------------------------------------------------------
-xa WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
+xa bl_a blb_a WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
 + WLW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
-+ ref refset 0 wr_en rd_en eqs sae vbi vbp vpc vbl qa vdd 0 column
++ ref refset rd_en wr_en eqs sae vbi vbp vpc cs_a csb_a qa vdd 0 sense_column
+xwa 0 wr_en bl_a blb_a vbl vdd 0 write_driver
 xcqa qa 0 cap_cmim w=4u l=4u
-xb WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
+xb bl_b blb_b WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
 + WLW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
-+ ref refset 0 wr_en rd_en eqs sae vbi vbp vpc vbl qb vdd 0 column
++ ref refset rd_en wr_en eqs sae vbi vbp vpc cs_b csb_b qb vdd 0 sense_column
+xwb 0 wr_en bl_b blb_b vbl vdd 0 write_driver
 xcqb qb 0 cap_cmim w=4u l=4u
-xc WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
+xc bl_c blb_c WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
 + WLW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
-+ ref refset 0 wr_en rd_en eqs sae vbi vbp vpc vbl qc vdd 0 column
++ ref refset rd_en wr_en eqs sae vbi vbp vpc cs_c csb_c qc vdd 0 sense_column
+xwc 0 wr_en bl_c blb_c vbl vdd 0 write_driver
 xcqc qc 0 cap_cmim w=4u l=4u
-xd WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
+xd bl_d blb_d WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
 + WLW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA
-+ ref refset 0 wr_en rd_en eqs sae vbi vbp vpc vbl qd vdd 0 column
++ ref refset rd_en wr_en eqs sae vbi vbp vpc cs_d csb_d qd vdd 0 sense_column
+xwd 0 wr_en bl_d blb_d vbl vdd 0 write_driver
 xcqd qd 0 cap_cmim w=4u l=4u
 
 * cell states, and each output latch holding the other value
@@ -163,20 +166,20 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran t_wl when v(WLRW15)='vdd/8' rise=1 td={tstart-1n}
 .meas tran t_sae when v(sae)='vdd/2' rise=1 td={tstart-1n}
 .meas tran t_a when v(qa)='vdd/2' fall=1 td={tstart-1n}
-.meas tran cso_a find v(xa.cso) when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran csob_a find v(xa.csob) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran cso_a find v(cs_a) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran csob_a find v(csb_a) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran q_a find v(qa) at={tstart+14.5n}
 .meas tran t_b when v(qb)='vdd/2' fall=1 td={tstart-1n}
-.meas tran cso_b find v(xb.cso) when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran csob_b find v(xb.csob) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran cso_b find v(cs_b) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran csob_b find v(csb_b) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran q_b find v(qb) at={tstart+14.5n}
 .meas tran t_c when v(qc)='vdd/2' rise=1 td={tstart-1n}
-.meas tran cso_c find v(xc.cso) when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran csob_c find v(xc.csob) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran cso_c find v(cs_c) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran csob_c find v(csb_c) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran q_c find v(qc) at={tstart+14.5n}
 .meas tran t_d when v(qd)='vdd/2' rise=1 td={tstart-1n}
-.meas tran cso_d find v(xd.cso) when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran csob_d find v(xd.csob) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran cso_d find v(cs_d) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran csob_d find v(csb_d) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran q_d find v(qd) at={tstart+14.5n}
 .meas tran access_ns param='max(max(t_a,t_b),max(t_c,t_d))*1e9-t_wl*1e9'
 .meas tran read_errors param='(q_a>vdd/2)+(q_b>vdd/2)+(q_c<vdd/2)+(q_d<vdd/2)'
