@@ -95,9 +95,9 @@ is not built yet, the item stands in signoff/pending.
                                                                    bitline retention level must carry the rest
    G5   All 16 words in the whole macro take about 185   serious   Pattern split into macro and column_pattern      column_pattern bench not built yet (pending)
         CPU-minutes a run                                          benches
-   P1   The drawn column's bitlines carry about 65 fF,   serious   None yet: the layout key waits, and the write    column bench on the extracted column (1 bit
-        five times the 12 fF estimate, and the lone 1              overdrive or pulse must grow (write_flip)        error at tt, layout-key pending)
-        among zeros no longer flips at tt
+   P1   The drawn column's bitlines carry about 65 fF,   serious   Write pulses of 16 delay cells and a write       column bench on the extracted column through
+        five times the 12 fF estimate, and the lone 1              chain that drains within four cells; the layout  the layout key (0 bit errors, flip ratio 0.66
+        among zeros no longer flips at tt                          key is set                                       at tt)
    P2   The column and read benches lost their first     serious   First clock edge at 15 ns, after the chains      column and read benches at ff and at every hot
         clock edge at hot corners: a power-up glitch               drain                                            crossing (doc/crossings.rst)
         ran down the timer chain and held the start

@@ -352,7 +352,7 @@ and 3.42 ns, so the write sits on an edge that either load tips. Drawing each
 cell's own spines near the middle of its terminals took DN from 9.2 to 5.4 fF
 and was not enough. Not fixed: the write overdrive or its pulse must grow, and
 the cell pitch of 9.465 um gives bitlines about five times the 12 fF that the
-schematic estimated. Because write_typical is a met row, the layout key of
-the sense column is not yet in signoff/moclatch.toml, and the macro, read and
-column benches in CI still simulate the schematic with its 12 fF estimate.
-The drawn column is checked in its own configuration.
+schematic estimated. The layout key waited until the write pulses were
+lengthened to 16 delay cells (see the write chain under 1.2). The column
+bench on the extracted column then wrote without error at tt with a flip
+ratio of 0.66, and the key is set in signoff/moclatch.toml.

@@ -58,7 +58,7 @@ C`, marked sim). The table of the latest whole run lands in
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
 | read_typical (project row) | 0 read errors | 0 | tt | CI | met |
-| write_typical (project row) | 0 bit errors | 0, V_BL droop 21 mV; 1 on the extracted column | tt | sim column | met on the schematic |
+| write_typical (project row) | 0 bit errors | 0 on the extracted column | tt | sim column | met |
 | write_flip (project row) | flip within 0.7 of its pulse | no flip at ss, 0.94 at sf, 0.61 at tt and fs | ss, sf | sim column | open |
 
 The CI sign-off run of commit e9dda95 took 57 minutes on 8 cores and 353
@@ -114,16 +114,17 @@ one pitch of 9.465 um, with the reference cell on top and its bitlines
 exchanged at the spines. MP5 to MP8 and MN5 to MN8 are split into two units
 each and placed in one-dimensional common centroid (ABCDDCBA) with a dummy at
 each end. The vsa is mirrored about its tail. The layout is shown in
-`doc/sense_column.png` (written by `make layout-plot`). Its netlist for LVS,
-`spice/sense_column.spice`, repeats the cells and sense stages of the column
-in `spice/column.spice`.
+`doc/sense_column.png` (written by `make layout-plot`). Its netlist for LVS is
+`spice/sense_column.spice`, and the column of `spice/column.spice` is that
+drawn block with its write driver beside it.
 
 The table gives the layout's figures. DRC, LVS and area come from `signoff
 run signoff/sense_column.toml`; the rule figures from `make layout-rules
 GDS=build/layout/sense_column.gds`, the project's own measure of LU.b and of
-the wide-metal spacing; the simulated figures from runs of the read and
-column benches with the sense column's layout key set, which simulates the
-extracted column (capacitance only) with every other block as its schematic.
+the wide-metal spacing. signoff/moclatch.toml holds the sense column's layout
+key, so every bench of the macro simulates the extracted column (capacitance
+only) with every other block as its schematic; the simulated figures below
+come from single runs of those benches at tt (`signoff sim`).
 
 | Figure | Value | Run |
 |---|---|---|
@@ -134,18 +135,19 @@ extracted column (capacitance only) with every other block as its schematic.
 | Wide-metal spacing | 0 violations (smallest space beside a wide Metal1 line 0.85 um) | make layout-rules |
 | Read errors at tt | 0 | read bench, extracted column |
 | Access time at tt | 5.80 ns (5.42 ns on the schematic) | read bench, extracted column |
-| Sense signal at tt | 17.6 mV (23.0 mV on the schematic) | read bench, extracted column |
-| Write errors at tt | 1 (0 on the schematic) | column bench, extracted column |
+| Sense signal at tt | 17.4 mV (23.0 mV on the schematic) | read bench, extracted column |
+| Write errors at tt, flip ratio | 0, 0.66 | column bench, extracted column |
+| Standby at ff, 105 C, 1.32 V | 11.07 uA | standby bench, 16 extracted columns |
 
 The extracted wiring adds about 24 fF to CSO, 31 fF to CSOB and 65 fF to each
-bitline against the schematic's 12 fF estimate. With it the lone 1 among
-zeros of the column bench no longer flips at tt, so write_typical, a met row,
-would fail. The layout key is therefore not yet in signoff/moclatch.toml, and
-CI still simulates the schematic column; the item stands in `signoff/pending`
-(layout-key). The configuration of the sense column alone passes DRC, LVS and
-extraction and catches its planted layout fault, but its own read row fails
-(2, 4 and 1 read errors at tt, ss and ff), because its deck drives the bias
-rails, V_WL and the read timing from fixed sources; that row is pending too.
+bitline against the schematic's 12 fF estimate. With the first write pulses of
+10 delay cells the lone 1 among zeros of the column bench did not flip on the
+extracted column. The write pulses are now 16 cells long, and the extracted
+column writes without error at tt. The configuration of the sense column alone
+passes DRC, LVS and extraction and catches its planted layout fault, but its
+own read row fails (2, 4 and 1 read errors at tt, ss and ff), because its deck
+drives the bias rails, V_WL and the read timing from fixed sources; that row
+is pending.
 
 ## 3 Use
 
