@@ -104,6 +104,15 @@ bench the supply charge from the clock edge to 20 ns later rose from 10.1 to
 not woken (see the slow wake), so that figure does not stand for a write at
 the right levels (ngspice runs of the macro deck at tt, schematic, by hand).
 
+The read chain had the same fault: at ss its 23 cells ended about 10.5 ns
+after the edge and drained for as long again, so a read in the next cycle was
+at risk. Its six pulse taps are now gated the same way. Its other cells need
+no gate, because the read leaves about half the cycle for them to drain. In
+the read bench at tt (extracted column, ``signoff sim ... read --corner tt``)
+the access time went from 5.80 to 6.02 ns and the sense signal from 17.4 to
+21.3 mV, and at tt, 105 C and 1.08 V the first clock edge is no longer lost
+to the power-up wave: all four values read in 7.99 ns.
+
 1.3 Generators, standby and power-up
 ------------------------------------
 

@@ -80,15 +80,30 @@ module pulse_timer #(
     // ==========================================================================
     // T1 and T2 use the same cell, so their ratio holds over corners.
 
+    // A chain that drains one cell at a time holds its start flop cleared for
+    // as long as it took to fill, which at ss left no time for an access in
+    // the next cycle. Every tap that shapes a pulse is therefore gated with
+    // the start flop's output and falls right after the clear. The cells
+    // between two gated taps drain while the next cycle's wave is still on
+    // its way to them.
+
     for (genvar i = 0; i < R5; i++) begin : read_chain
-        sg13g2_dlygate4sd3_1 delay (.X(read_tap[i + 1]), .A(read_tap[i]));
+        localparam bit GATED = (i + 1 == R1) || (i + 1 == RO) || (i + 1 == R2) ||
+                               (i + 1 == R3) || (i + 1 == R4) || (i + 1 == R5);
+
+        if (GATED) begin : gated
+            logic delayed;
+
+            sg13g2_dlygate4sd3_1 delay (.X(delayed), .A(read_tap[i]));
+            sg13g2_and2_1        hold  (.X(read_tap[i + 1]), .A(delayed), .B(read_tap[0]));
+        end else begin : plain
+            sg13g2_dlygate4sd3_1 delay (.X(read_tap[i + 1]), .A(read_tap[i]));
+        end
     end
 
-    // The write pulses fill most of the cycle, so the chain must not drain
-    // one cell at a time, or its last tap would still hold the start flop
-    // cleared at the next clock edge. Every tap that shapes a pulse, and every
-    // TH_CELLS-th tap between them, is gated with the start flop's output, so
-    // the clear empties the chain within TH_CELLS cells.
+    // A write ends late in the cycle, so its chain has little time to drain
+    // before the next edge. Every TH_CELLS-th tap between the pulse taps is
+    // gated too.
     for (genvar i = 0; i < W4; i++) begin : write_chain
         localparam bit GATED = ((i + 1) % TH_CELLS == 0) || (i + 1 == W1) ||
                                (i + 1 == W2) || (i + 1 == W3) || (i + 1 == W4);
