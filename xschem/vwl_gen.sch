@@ -145,15 +145,15 @@ T {3 MOhm in all, so the weak write replica is loaded by under 60 nA} 130 1750 0
 C {sg13g2_pr/rhigh.sym} 380 1760 0 0 {name=RMIDW w=0.5e-6 l=380e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 1730 0 0 {name=l99 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 380 1790 0 0 {name=l100 sig_type=std_logic lab=WRITETRIP}
-C {sg13g2_pr/cap_cmim.sym} 700 1760 0 0 {name=CMIDR model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1760 0 0 {name=CMIDR model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1730 0 0 {name=l101 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 700 1790 0 0 {name=l102 sig_type=std_logic lab=MID}
 T {capacitors in the inverse ratio of the resistors} 770 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 1760 0 0 {name=CMIDW model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1760 0 0 {name=CMIDW model=cap_cmim w=25.6u l=25.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1730 0 0 {name=l103 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 1790 0 0 {name=l104 sig_type=std_logic lab=WRITETRIP}
 T {MID lands on its level when the replicas start} 1090 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1340 1760 0 0 {name=CKM model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1340 1760 0 0 {name=CKM model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1340 1730 0 0 {name=l105 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1340 1790 0 0 {name=l106 sig_type=std_logic lab=MID}
 T {returns the charge that the divider parasitics hold from standby} 1410 1750 0 0 0.2 0.2 {}
@@ -166,14 +166,14 @@ C {lab_pin.sym} 40 2150 0 0 {name=l110 sig_type=std_logic lab=IBW}
 C {lab_pin.sym} 200 2090 0 1 {name=l111 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 200 2110 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 2130 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 380 2120 0 0 {name=CDEC model=cap_cmim w=113u l=113u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 2120 0 0 {name=CDEC model=cap_cmim w=112u l=112u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 2090 0 0 {name=l114 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 380 2150 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {19 pF on the rail, always} 450 2110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2120 0 0 {name=CWAKE model=cap_cmim w=68u l=68u m=1 spiceprefix=X}
+T {18.5 pF on the rail, always} 450 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2120 0 0 {name=CWAKE model=cap_cmim w=73.5u l=73.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2090 0 0 {name=l116 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2150 0 0 {name=l117 sig_type=std_logic lab=VSS}
-T {7 pF held at VDD in standby} 770 2110 0 0 0.2 0.2 {}
+T {8 pF held at VDD in standby, 0.28 of the rail with its parasitics} 770 2110 0 0 0.2 0.2 {}
 T {wake by charge sharing: CWAKE, held at VDD in standby, is joined to the discharged rail at EN and lands it within a few tens of mV of its level} 0 2280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2480 0 0 {name=MPRE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 2450 0 1 {name=l118 sig_type=std_logic lab=VDD}
