@@ -32,16 +32,14 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING\|FLOATING' $@ >&2 || { echo "$@ has a missing symbol or a floating pin" >&2; rm -f $@; exit 1; }
 
-# sense_bias with both amplifier inputs brought out, for its loop benches: the
-# gate of MN4 (common-gate bias loop) and of MN1 (read level rail) are renamed,
-# and the nets that fed them become ports.
+# sense_bias with the input of its rail amplifier brought out, for the loop
+# bench: the gate of MN1 is renamed, and the net that fed it becomes a port.
 netlists: $(BUILD)/netlist/sense_bias_open.spice
 
 $(BUILD)/netlist/sense_bias_open.spice: $(BUILD)/netlist/sense_bias.spice
-	sed -e 's/^\*\*\.subckt sense_bias \(.*\)$$/.subckt sense_bias_open \1 SRL VPCFB SRD VRDFB/' \
-	    -e '/^XMN4 /s/ SRL / VPCFB /' -e '/^XMN1 /s/ SRD / VRDFB /' \
-	    -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
-	@test $$(grep -c 'FB ' $@) -eq 3 || { echo "$@: amplifier inputs not found" >&2; rm -f $@; exit 1; }
+	sed -e 's/^\*\*\.subckt sense_bias \(.*\)$$/.subckt sense_bias_open \1 SRD VRDFB/' \
+	    -e '/^XMN1 /s/ SRD / VRDFB /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@test $$(grep -c 'VRDFB' $@) -eq 2 || { echo "$@: amplifier input not found" >&2; rm -f $@; exit 1; }
 
 -include rtl/logic.mk
 

@@ -51,95 +51,65 @@ C {lab_pin.sym} 620 120 0 1 {name=l21 lab=RBOT}
 C {lab_pin.sym} 620 180 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 580 150 0 0 {name=l23 lab=EN}
 C {lab_pin.sym} 620 150 0 1 {name=l24 lab=VSS}
-T {read level replica: copies of the I0 source and of MP5 and MP7; VPC, its bitline, precharges the columns at exactly their own read level} 0 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPSR l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 220 330 0 1 {name=l26 lab=SR}
-C {lab_pin.sym} 180 300 0 0 {name=l27 lab=ENB}
-C {lab_pin.sym} 220 300 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPBR l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l29 lab=SR}
-C {lab_pin.sym} 420 330 0 1 {name=l30 lab=VPC}
-C {lab_pin.sym} 380 300 0 0 {name=l31 lab=VBI}
-C {lab_pin.sym} 420 300 0 1 {name=l32 lab=VDD}
+T {read level replica at half scale: half the I0 source into one MP5; VPC, its bitline, precharges the columns at their own read level} 0 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPSR l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 220 330 0 1 {name=l202 lab=SR}
+C {lab_pin.sym} 180 300 0 0 {name=l203 lab=ENB}
+C {lab_pin.sym} 220 300 0 1 {name=l204 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPBR l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l205 lab=SR}
+C {lab_pin.sym} 420 330 0 1 {name=l206 lab=VPC}
+C {lab_pin.sym} 380 300 0 0 {name=l207 lab=VBI}
+C {lab_pin.sym} 420 300 0 1 {name=l208 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MP5R l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l33 lab=VPC}
-C {lab_pin.sym} 620 330 0 1 {name=l34 lab=NRD}
-C {lab_pin.sym} 580 300 0 0 {name=l35 lab=VBP}
-C {lab_pin.sym} 620 300 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MP7R l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l37 lab=VPC}
-C {lab_pin.sym} 820 330 0 1 {name=l38 lab=NRD}
-C {lab_pin.sym} 780 300 0 0 {name=l39 lab=VBP}
-C {lab_pin.sym} 820 300 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNRD l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l41 lab=NRD}
-C {lab_pin.sym} 1020 330 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 980 300 0 0 {name=l43 lab=NRD}
-C {lab_pin.sym} 1020 300 0 1 {name=l44 lab=VSS}
-T {level shift: NMOS followers bring the comparisons down to 0.6 V, where the amplifiers have headroom} 0 390 0 0 0.25 0.25 {}
+C {lab_pin.sym} 620 270 0 1 {name=l209 lab=VPC}
+C {lab_pin.sym} 620 330 0 1 {name=l210 lab=NRD}
+C {lab_pin.sym} 580 300 0 0 {name=l211 lab=VBP}
+C {lab_pin.sym} 620 300 0 1 {name=l212 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNRD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l213 lab=NRD}
+C {lab_pin.sym} 820 330 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 780 300 0 0 {name=l215 lab=NRD}
+C {lab_pin.sym} 820 300 0 1 {name=l216 lab=VSS}
+T {level shift: NMOS followers bring the comparison down to 0.6 V, where the amplifier has headroom} 0 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 450 0 0 {name=MNF1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 420 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 220 480 0 1 {name=l46 lab=SREF}
-C {lab_pin.sym} 180 450 0 0 {name=l47 lab=VREF}
-C {lab_pin.sym} 220 450 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 220 420 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 220 480 0 1 {name=l218 lab=SREF}
+C {lab_pin.sym} 180 450 0 0 {name=l219 lab=VREF}
+C {lab_pin.sym} 220 450 0 1 {name=l220 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNS1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l49 lab=SREF}
-C {lab_pin.sym} 220 630 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 180 600 0 0 {name=l51 lab=IBR}
-C {lab_pin.sym} 220 600 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MNF2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 420 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 420 480 0 1 {name=l54 lab=SRL}
-C {lab_pin.sym} 380 450 0 0 {name=l55 lab=VPC}
-C {lab_pin.sym} 420 450 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNS2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l57 lab=SRL}
-C {lab_pin.sym} 420 630 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 380 600 0 0 {name=l59 lab=IBR}
-C {lab_pin.sym} 420 600 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=MNF3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 420 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 620 480 0 1 {name=l62 lab=SRD}
-C {lab_pin.sym} 580 450 0 0 {name=l63 lab=VRD}
-C {lab_pin.sym} 620 450 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNS3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l65 lab=SRD}
-C {lab_pin.sym} 620 630 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 580 600 0 0 {name=l67 lab=IBR}
-C {lab_pin.sym} 620 600 0 1 {name=l68 lab=VSS}
-T {common-gate bias loop: VBP moves until the replica bitline sits at VREF} 0 690 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNT2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 720 0 1 {name=l69 lab=TL2}
-C {lab_pin.sym} 420 780 0 1 {name=l70 lab=VSS}
-C {lab_pin.sym} 380 750 0 0 {name=l71 lab=IBR}
-C {lab_pin.sym} 420 750 0 1 {name=l72 lab=VSS}
-T {10 uA} 490 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MN3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 870 0 1 {name=l73 lab=A3}
-C {lab_pin.sym} 220 930 0 1 {name=l74 lab=TL2}
-C {lab_pin.sym} 180 900 0 0 {name=l75 lab=SREF}
-C {lab_pin.sym} 220 900 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MN4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l77 lab=VBP}
-C {lab_pin.sym} 420 930 0 1 {name=l78 lab=TL2}
-C {lab_pin.sym} 380 900 0 0 {name=l79 lab=SRL}
-C {lab_pin.sym} 420 900 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1050 0 0 {name=MP3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1020 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 220 1080 0 1 {name=l82 lab=A3}
-C {lab_pin.sym} 180 1050 0 0 {name=l83 lab=A3}
-C {lab_pin.sym} 220 1050 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1050 0 0 {name=MP4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1020 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 420 1080 0 1 {name=l86 lab=VBP}
-C {lab_pin.sym} 380 1050 0 0 {name=l87 lab=A3}
-C {lab_pin.sym} 420 1050 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 600 1050 0 0 {name=CBP model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1020 0 1 {name=l89 lab=VBP}
-C {lab_pin.sym} 600 1080 0 1 {name=l90 lab=VSS}
-T {dominant pole, and holds VBP against drain coupling of 64 inputs at read start} 660 1030 0 0 0.2 0.2 {}
-T {read level rail: follows the replica bitline, so a precharged bitline starts at its own read level} 0 1140 0 0 0.25 0.25 {}
+C {lab_pin.sym} 220 570 0 1 {name=l221 lab=SREF}
+C {lab_pin.sym} 220 630 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 180 600 0 0 {name=l223 lab=IBR}
+C {lab_pin.sym} 220 600 0 1 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MNF3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 420 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 420 480 0 1 {name=l226 lab=SRD}
+C {lab_pin.sym} 380 450 0 0 {name=l227 lab=VRD}
+C {lab_pin.sym} 420 450 0 1 {name=l228 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNS3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l229 lab=SRD}
+C {lab_pin.sym} 420 630 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 380 600 0 0 {name=l231 lab=IBR}
+C {lab_pin.sym} 420 600 0 1 {name=l232 lab=VSS}
+T {VBP: a copy of MP5 at I0/2, diode-connected from the read level rail, so VBP needs no loop and follows VRD within a few ns} 0 690 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MP5D l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 720 0 1 {name=l233 lab=VRD}
+C {lab_pin.sym} 220 780 0 1 {name=l234 lab=VBP}
+C {lab_pin.sym} 180 750 0 0 {name=l235 lab=VBP}
+C {lab_pin.sym} 220 750 0 1 {name=l236 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNBD l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 1 {name=l237 lab=VBP}
+C {lab_pin.sym} 420 780 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 380 750 0 0 {name=l239 lab=IBR}
+C {lab_pin.sym} 420 750 0 1 {name=l240 lab=VSS}
+T {half of MNI} 490 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=CBP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 720 0 1 {name=l241 lab=VBP}
+C {lab_pin.sym} 600 780 0 1 {name=l242 lab=VSS}
+T {holds VBP against drain coupling of 64 inputs at read start} 660 730 0 0 0.2 0.2 {}
+T {read level rail: follows VREF, so it does not wait for the bitlines on VPC at wake} 0 1140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MNT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l91 lab=TL}
 C {lab_pin.sym} 420 1230 0 1 {name=l92 lab=VSS}
@@ -153,7 +123,7 @@ C {lab_pin.sym} 220 1350 0 1 {name=l98 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1350 0 0 {name=MN2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1320 0 1 {name=l99 lab=A2}
 C {lab_pin.sym} 420 1380 0 1 {name=l100 lab=TL}
-C {lab_pin.sym} 380 1350 0 0 {name=l101 lab=SRL}
+C {lab_pin.sym} 380 1350 0 0 {name=l101 lab=SREF}
 C {lab_pin.sym} 420 1350 0 1 {name=l102 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 1 {name=l103 lab=VDD}
@@ -165,12 +135,12 @@ C {lab_pin.sym} 420 1470 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 420 1530 0 1 {name=l108 lab=A2}
 C {lab_pin.sym} 380 1500 0 0 {name=l109 lab=A1}
 C {lab_pin.sym} 420 1500 0 1 {name=l110 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MPO l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MPO l=0.5u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 620 1530 0 1 {name=l112 lab=VRD}
 C {lab_pin.sym} 580 1500 0 0 {name=l113 lab=A2}
 C {lab_pin.sym} 620 1500 0 1 {name=l114 lab=VDD}
-T {works near triode, 100 mV from VDD} 690 1480 0 0 0.2 0.2 {}
+T {works near triode, 100 mV from VDD; carries about 150 uA} 690 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNO l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l115 lab=VRD}
 C {lab_pin.sym} 820 1530 0 1 {name=l116 lab=VSS}
@@ -201,7 +171,7 @@ C {sg13g2_pr/cap_cmim.sym} 800 1650 0 0 {name=CPC model=cap_cmim w=30u l=30u m=1
 C {lab_pin.sym} 800 1620 0 1 {name=l133 lab=VRD}
 C {lab_pin.sym} 800 1680 0 1 {name=l134 lab=VSS}
 T {rail decoupling} 860 1630 0 0 0.2 0.2 {}
-T {standby: VBP is left floating, so it needs no slewing at wake, and the rail goes to VDD} 0 1740 0 0 0.25 0.25 {}
+T {standby: both rails, and through the csa every bitline, at VDD} 0 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 220 1830 0 1 {name=l136 lab=A2}
@@ -230,3 +200,9 @@ C {lab_pin.sym} 1020 1770 0 1 {name=l151 lab=ENB}
 C {lab_pin.sym} 1020 1830 0 1 {name=l152 lab=VSS}
 C {lab_pin.sym} 980 1800 0 0 {name=l153 lab=EN}
 C {lab_pin.sym} 1020 1800 0 1 {name=l154 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 1220 1830 0 1 {name=l244 lab=VPC}
+C {lab_pin.sym} 1180 1800 0 0 {name=l245 lab=EN}
+C {lab_pin.sym} 1220 1800 0 1 {name=l246 lab=VDD}
+T {bitline retention level} 1290 1780 0 0 0.2 0.2 {}
