@@ -111,32 +111,139 @@ let band = 2m
 let tstop = 102n
 let unsettled = 0
 
-foreach node ibr vrd vbp vpc vbi
-  let final = final_$node
-  let t_last = 0
-  let t_high = -1
-  let t_low = -1
-  let level = final + band
-  meas tran t_high when v($node)=$&level cross=last
-  let level = final - band
-  meas tran t_low when v($node)=$&level cross=last
-  if t_high > t_last
-    let t_last = t_high
+* ibr
+let final = final_ibr
+let t_last = 0
+let t_high = -1
+let t_low = -1
+let level = final + band
+meas tran t_high when v(ibr)=$&level cross=last
+let level = final - band
+meas tran t_low when v(ibr)=$&level cross=last
+if t_high > t_last
+  let t_last = t_high
+end
+if t_low > t_last
+  let t_last = t_low
+end
+let error_end = abs(v(ibr)[length(v(ibr))-1] - final)
+if error_end > band
+  echo "error: ibr is $&error_end V from its final level at $&tstop s"
+  let unsettled = unsettled + 1
+else
+  let settle = (t_last - t_en)*1e9
+  if settle < 0
+    let settle = 0
   end
-  if t_low > t_last
-    let t_last = t_low
+  echo "ibr_settle_ns = $&settle"
+end
+
+* vrd
+let final = final_vrd
+let t_last = 0
+let t_high = -1
+let t_low = -1
+let level = final + band
+meas tran t_high when v(vrd)=$&level cross=last
+let level = final - band
+meas tran t_low when v(vrd)=$&level cross=last
+if t_high > t_last
+  let t_last = t_high
+end
+if t_low > t_last
+  let t_last = t_low
+end
+let error_end = abs(v(vrd)[length(v(vrd))-1] - final)
+if error_end > band
+  echo "error: vrd is $&error_end V from its final level at $&tstop s"
+  let unsettled = unsettled + 1
+else
+  let settle = (t_last - t_en)*1e9
+  if settle < 0
+    let settle = 0
   end
-  let error_end = abs(v($node)[length(v($node))-1] - final)
-  if error_end > band
-    echo "error: $node is $&error_end V from its final level at $&tstop s"
-    let unsettled = unsettled + 1
-  else
-    let settle = (t_last - t_en)*1e9
-    if settle < 0
-      let settle = 0
-    end
-    echo "${node}_settle_ns = $&settle"
+  echo "vrd_settle_ns = $&settle"
+end
+
+* vbp
+let final = final_vbp
+let t_last = 0
+let t_high = -1
+let t_low = -1
+let level = final + band
+meas tran t_high when v(vbp)=$&level cross=last
+let level = final - band
+meas tran t_low when v(vbp)=$&level cross=last
+if t_high > t_last
+  let t_last = t_high
+end
+if t_low > t_last
+  let t_last = t_low
+end
+let error_end = abs(v(vbp)[length(v(vbp))-1] - final)
+if error_end > band
+  echo "error: vbp is $&error_end V from its final level at $&tstop s"
+  let unsettled = unsettled + 1
+else
+  let settle = (t_last - t_en)*1e9
+  if settle < 0
+    let settle = 0
   end
+  echo "vbp_settle_ns = $&settle"
+end
+
+* vpc
+let final = final_vpc
+let t_last = 0
+let t_high = -1
+let t_low = -1
+let level = final + band
+meas tran t_high when v(vpc)=$&level cross=last
+let level = final - band
+meas tran t_low when v(vpc)=$&level cross=last
+if t_high > t_last
+  let t_last = t_high
+end
+if t_low > t_last
+  let t_last = t_low
+end
+let error_end = abs(v(vpc)[length(v(vpc))-1] - final)
+if error_end > band
+  echo "error: vpc is $&error_end V from its final level at $&tstop s"
+  let unsettled = unsettled + 1
+else
+  let settle = (t_last - t_en)*1e9
+  if settle < 0
+    let settle = 0
+  end
+  echo "vpc_settle_ns = $&settle"
+end
+
+* vbi
+let final = final_vbi
+let t_last = 0
+let t_high = -1
+let t_low = -1
+let level = final + band
+meas tran t_high when v(vbi)=$&level cross=last
+let level = final - band
+meas tran t_low when v(vbi)=$&level cross=last
+if t_high > t_last
+  let t_last = t_high
+end
+if t_low > t_last
+  let t_last = t_low
+end
+let error_end = abs(v(vbi)[length(v(vbi))-1] - final)
+if error_end > band
+  echo "error: vbi is $&error_end V from its final level at $&tstop s"
+  let unsettled = unsettled + 1
+else
+  let settle = (t_last - t_en)*1e9
+  if settle < 0
+    let settle = 0
+  end
+  echo "vbi_settle_ns = $&settle"
 end
 
 let idd_standby_na = idd_standby*1e9

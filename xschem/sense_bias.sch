@@ -93,19 +93,19 @@ C {lab_pin.sym} 420 570 0 1 {name=l229 lab=SRD}
 C {lab_pin.sym} 420 630 0 1 {name=l230 lab=VSS}
 C {lab_pin.sym} 380 600 0 0 {name=l231 lab=IBR}
 C {lab_pin.sym} 420 600 0 1 {name=l232 lab=VSS}
-T {VBP: a copy of MP5 at I0/2, diode-connected from the read level rail, so VBP needs no loop and follows VRD within a few ns} 0 690 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MP5D l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VBP: half of MP5 at I0/4, diode-connected from the read level rail, so VBP needs no loop and follows VRD within a few ns} 0 690 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MP5D l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 1 {name=l233 lab=VRD}
 C {lab_pin.sym} 220 780 0 1 {name=l234 lab=VBP}
 C {lab_pin.sym} 180 750 0 0 {name=l235 lab=VBP}
 C {lab_pin.sym} 220 750 0 1 {name=l236 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNBD l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNBD l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 720 0 1 {name=l237 lab=VBP}
-C {lab_pin.sym} 420 780 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 420 780 0 1 {name=l238 lab=BDS}
 C {lab_pin.sym} 380 750 0 0 {name=l239 lab=IBR}
 C {lab_pin.sym} 420 750 0 1 {name=l240 lab=VSS}
-T {half of MNI} 490 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=CBP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {quarter of MNI} 490 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=CBP model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 720 0 1 {name=l241 lab=VBP}
 C {lab_pin.sym} 600 780 0 1 {name=l242 lab=VSS}
 T {holds VBP against drain coupling of 64 inputs at read start} 660 730 0 0 0.2 0.2 {}
@@ -206,3 +206,9 @@ C {lab_pin.sym} 1220 1830 0 1 {name=l244 lab=VPC}
 C {lab_pin.sym} 1180 1800 0 0 {name=l245 lab=EN}
 C {lab_pin.sym} 1220 1800 0 1 {name=l246 lab=VDD}
 T {bitline retention level} 1290 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNBF l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l301 lab=BDS}
+C {lab_pin.sym} 420 930 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 380 900 0 0 {name=l303 lab=EN}
+C {lab_pin.sym} 420 900 0 1 {name=l304 lab=VSS}
+T {footer: cuts the leakage of MNBD, which both replicas would otherwise carry in standby} 490 880 0 0 0.2 0.2 {}
