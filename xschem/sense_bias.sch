@@ -146,11 +146,7 @@ C {lab_pin.sym} 820 1470 0 1 {name=l115 lab=VRD}
 C {lab_pin.sym} 820 1530 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 780 1500 0 0 {name=l117 lab=IBR}
 C {lab_pin.sym} 820 1500 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 1500 0 0 {name=CL model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1470 0 1 {name=l119 lab=VRD}
-C {lab_pin.sym} 1000 1530 0 1 {name=l120 lab=VSS}
-T {rail decoupling} 1060 1480 0 0 0.2 0.2 {}
-T {sink for the rail: a PMOS follower takes the charge that 32 bitlines return after a write} 0 1590 0 0 0.25 0.25 {}
+T {sink for the rail; VRD has no decoupling capacitor, which would become the second pole of its loop at ss} 0 1590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1650 0 0 {name=MPGD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1620 0 1 {name=l121 lab=VRD}
 C {lab_pin.sym} 220 1680 0 1 {name=l122 lab=VG}
@@ -167,10 +163,6 @@ C {lab_pin.sym} 620 1620 0 1 {name=l129 lab=VRD}
 C {lab_pin.sym} 620 1680 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 580 1650 0 0 {name=l131 lab=VG}
 C {lab_pin.sym} 620 1650 0 1 {name=l132 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 1650 0 0 {name=CPC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1620 0 1 {name=l133 lab=VRD}
-C {lab_pin.sym} 800 1680 0 1 {name=l134 lab=VSS}
-T {rail decoupling} 860 1630 0 0 0.2 0.2 {}
 T {standby: both rails, and through the csa every bitline, at VDD} 0 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 1 {name=l135 lab=VDD}
