@@ -35,6 +35,15 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # Generators carry a copy of the ota in their netlists
 $(BUILD)/netlist/vwl_gen.spice $(BUILD)/netlist/vbl_gen.spice: xschem/ota.sch xschem/ota.sym
 
+# sense_bias with the input of its rail amplifier brought out, for the loop
+# bench: the gate of MN1 is renamed, and the net that fed it becomes a port.
+netlists: $(BUILD)/netlist/sense_bias_open.spice
+
+$(BUILD)/netlist/sense_bias_open.spice: $(BUILD)/netlist/sense_bias.spice
+	sed -e 's/^\*\*\.subckt sense_bias \(.*\)$$/.subckt sense_bias_open \1 SRD VRDFB/' \
+	    -e '/^XMN1 /s/ SRD / VRDFB /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@test $$(grep -c 'VRDFB' $@) -eq 2 || { echo "$@: amplifier input not found" >&2; rm -f $@; exit 1; }
+
 -include rtl/logic.mk
 
 # ------------------------------------------------------------------------------
