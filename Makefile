@@ -35,14 +35,31 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 # Generators carry a copy of the ota in their netlists
 $(BUILD)/netlist/vwl_gen.spice $(BUILD)/netlist/vbl_gen.spice: xschem/ota.sch xschem/ota.sym
 
-# sense_bias with the input of its rail amplifier brought out, for the loop
-# bench: the gate of MN1 is renamed, and the net that fed it becomes a port.
-netlists: $(BUILD)/netlist/sense_bias_open.spice
+# Loop benches open each loop at its amplifier input: the input is renamed,
+# and the net that fed it becomes a port of an *_open copy of the block.
+netlists: $(BUILD)/netlist/sense_bias_open.spice $(BUILD)/netlist/vwl_gen_open.spice \
+          $(BUILD)/netlist/vbl_gen_open.spice $(BUILD)/netlist/sense_bias_vbp_open.spice
 
 $(BUILD)/netlist/sense_bias_open.spice: $(BUILD)/netlist/sense_bias.spice
 	sed -e 's/^\*\*\.subckt sense_bias \(.*\)$$/.subckt sense_bias_open \1 SRD VRDFB/' \
 	    -e '/^XMN1 /s/ SRD / VRDFB /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 	@test $$(grep -c 'VRDFB' $@) -eq 2 || { echo "$@: amplifier input not found" >&2; rm -f $@; exit 1; }
+
+# The VBP loop is the diode connection of MP5D: its gate becomes a port.
+$(BUILD)/netlist/sense_bias_vbp_open.spice: $(BUILD)/netlist/sense_bias.spice
+	sed -e 's/^\*\*\.subckt sense_bias \(.*\)$$/.subckt sense_bias_vbp_open \1 VBPG/' \
+	    -e '/^XMP5D /s/^XMP5D VBP VBP /XMP5D VBP VBPG /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@test $$(grep -c 'VBPG' $@) -eq 2 || { echo "$@: diode gate not found" >&2; rm -f $@; exit 1; }
+
+$(BUILD)/netlist/vwl_gen_open.spice: $(BUILD)/netlist/vwl_gen.spice
+	sed -e 's/^\*\*\.subckt vwl_gen \(.*\)$$/.subckt vwl_gen_open \1 FB/' \
+	    -e '/^XBUF /s/^XBUF MID VWL VWL /XBUF MID FB VWL /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@test $$(grep -c ' FB' $@) -eq 2 || { echo "$@: amplifier input not found" >&2; rm -f $@; exit 1; }
+
+$(BUILD)/netlist/vbl_gen_open.spice: $(BUILD)/netlist/vbl_gen.spice
+	sed -e 's/^\*\*\.subckt vbl_gen \(.*\)$$/.subckt vbl_gen_open \1 FB FBO/' \
+	    -e '/^XBUF /s/^XBUF REF FB VBL /XBUF REF FBO VBL /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@test $$(grep -c ' FBO' $@) -eq 2 || { echo "$@: amplifier input not found" >&2; rm -f $@; exit 1; }
 
 -include rtl/logic.mk
 

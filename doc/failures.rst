@@ -124,6 +124,55 @@ the pulse lasts 3.38 ns (both at 0.15 VDD), so the write at tt succeeds only
 because the cell regenerates after its wordline has fallen. At ss and -40 C
 neither written cell flips. The row write_flip (0.7 of the pulse) is open.
 
+**Share switch leaking from the clamped rail.** The charge-shared wake of
+vbl_gen holds V_BL at VDD and its wake capacitor at VSS in standby, joined by
+a transmission gate of 60 um devices. At ff, 105 C and 1.32 V the NMOS half
+leaked 6.9 uA across the full supply, and vbl_gen drew 8.0 uA in standby (wake
+bench). The NMOS half is gone. The PMOS alone passes the 0.65 VDD level with
+its gate at VSS, and leaks under a nanoampere.
+
+**Longer channels leaked more.** The replica footers of vwl_gen were lengthened
+from 0.13 to 0.5 um to cut their standby leakage, and it rose from 0.4 to 3 uA
+each at ff, 105 C and 1.32 V. The lv devices of the kit have halo implants, so
+the threshold falls with length and the minimum length leaks least. The
+footers are back at 0.13 um, and the share switch of vwl_gen is a stacked pair
+of 0.13 um devices.
+
+**Read level rail collapsing at wake.** With the output device of the VRD loop
+held off in standby (A2 at VDD), VRD fell from VDD to 0.2 V within 30 ns of
+the wake edge at tt. The vwl_gen read replicas draw about 33 uA from a rail
+with no decoupling, while the 4.5 uA tail of the amplifier had to slew the
+gate of the 40 um output device, and the bias line IBR took 60 ns to rise.
+V_WL followed, and settled 65 ns after the edge. A2 is now held at VSS in
+standby, so the output device keeps VRD at VDD until the loop takes over.
+The tail is four times larger, and a kick capacitor from EN lifts IBR at the
+edge.
+
+**Amplifier pair shorting the standby holds.** With A2 held at VSS and A1 at
+VDD in standby, the unbiased followers left both inputs of the pair near
+1 V, and the pair conducted 120 uA from A1 to A2. The mirror is now cut from
+VDD by a head switch in standby, and A1 is left to follow the pair.
+
+**Wake kicks shunted by the standby holds.** CKN in vbl_gen and CKI in the
+ota were driven from EN, whose edge comes before ENB lets go of BIASN and
+IBIAS. The kicks were lost, the start-up branch pulled BIASP 110 mV below its
+level, and the bias currents stayed 30% high for 50 ns, so the ota offsets
+drifted and V_BL crept by 10 mV after the share. Both kicks are now driven
+from a late enable, an inverter on ENB.
+
+**VBP behind a large capacitor.** The VBP diode replica is decoupled by 2.4 pF
+and discharged by a quarter of I0, so VBP took 110 to 150 ns to settle, and
+the current that MP5D drew from VRD meanwhile moved VRD and V_WL. The
+decoupling capacitor now sits between VBP and ENB, and VBP is held at VDD in
+standby, so the wake edge couples VBP to just under its level and MP5D brings
+it up. VBP settles in 20 ns at tt. At ff it follows the slow settling of VRD.
+
+**Charge-share landing moved by the ota.** A share switch that takes several
+nanoseconds lets the ota drive the rail during the share. V_WL landed 17 mV
+high and V_BL 12 mV low at tt, and the loops (10 and 4 MHz) then took tens
+of nanoseconds to remove the error. The share switches are wider and of
+minimum length, and both wake capacitors are trimmed for the landing at tt.
+
 1.4 Benches and tools
 ---------------------
 
@@ -179,3 +228,18 @@ accesses after a wake fail (35 bit errors at ff and 1.08 V).
 111 read runs of about 67 s, and 56 for 1,000 stability runs. The macro bench
 in CI was cut to the critical row, and the full 16-row pattern is the make
 target macro-full, not run in this issue.
+
+**Loop benches on copied loads.** The vwl_loop and vbl_loop benches loaded a
+bare ota with capacitors typed into the deck, which no longer matched the
+generators after the rail work (130 um against 112 um on V_WL, no wake
+capacitor behind the share switch, no compensated divider and the wrong bias
+on V_BL). Both benches now open the loop inside the real generator, in copies
+of its netlist with the ota input brought out (build/netlist/*_open.spice,
+made by the Makefile). On the copied load the V_WL loop gave 57 degrees at tt.
+
+**No operating point at ss.** KLU found no operating point of vbl_loop at ss,
+and the bench stopped with the loop break 0.49 V open. The deck now selects
+the sparse solver. The wake bench with whole columns as load did not converge
+in standby at ss either, and its transient operating point ran for 16 minutes.
+The wake bench now loads the bias lines with the csa and the rail with the
+write drivers, and leaves out the cells, which load none of the timed rails.

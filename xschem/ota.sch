@@ -74,7 +74,7 @@ C {lab_pin.sym} 1040 880 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {four times IBIAS} 1090 870 0 0 0.2 0.2 {}
 T {wake kicks: the enable edge couples each bias node to about its level, so the ota starts within a few ns} 0 1040 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 60 1240 0 0 {name=CKI model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 60 1210 0 0 {name=l45 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 60 1210 0 0 {name=l45 sig_type=std_logic lab=ENBB}
 C {lab_pin.sym} 60 1270 0 0 {name=l46 sig_type=std_logic lab=IBIAS}
 C {sg13g2_pr/cap_cmim.sym} 380 1240 0 0 {name=CKB model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 1210 0 0 {name=l47 sig_type=std_logic lab=ENB}
@@ -166,3 +166,14 @@ C {lab_pin.sym} 1040 2450 0 1 {name=l109 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1000 2480 0 0 {name=l110 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1040 2510 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 2480 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 3400 0 0 {name=MEP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 3370 0 1 {name=l901 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 40 3400 0 0 {name=l902 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 80 3430 0 1 {name=l903 sig_type=std_logic lab=ENBB}
+C {lab_pin.sym} 80 3400 0 1 {name=l904 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 3400 0 0 {name=MEN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 3370 0 1 {name=l905 sig_type=std_logic lab=ENBB}
+C {lab_pin.sym} 360 3400 0 0 {name=l906 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 400 3430 0 1 {name=l907 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 3400 0 1 {name=l908 sig_type=std_logic lab=VSS}
+T {late enable: its edge comes after the standby holds let go, so the kicks that it drives are not shunted} 480 3390 0 0 0.2 0.2 {}

@@ -105,12 +105,8 @@ C {lab_pin.sym} 420 780 0 1 {name=l238 lab=BDS}
 C {lab_pin.sym} 380 750 0 0 {name=l239 lab=IBR}
 C {lab_pin.sym} 420 750 0 1 {name=l240 lab=VSS}
 T {quarter of MNI} 490 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=CBP model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 720 0 1 {name=l241 lab=VBP}
-C {lab_pin.sym} 600 780 0 1 {name=l242 lab=VSS}
-T {holds VBP against drain coupling of 64 inputs at read start} 660 730 0 0 0.2 0.2 {}
 T {read level rail: follows VREF, so it does not wait for the bitlines on VPC at wake} 0 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MNT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MNT l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l91 lab=TL}
 C {lab_pin.sym} 420 1230 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 380 1200 0 0 {name=l93 lab=IBR}
@@ -126,12 +122,12 @@ C {lab_pin.sym} 420 1380 0 1 {name=l100 lab=TL}
 C {lab_pin.sym} 380 1350 0 0 {name=l101 lab=SREF}
 C {lab_pin.sym} 420 1350 0 1 {name=l102 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1470 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 220 1470 0 1 {name=l103 lab=AH}
 C {lab_pin.sym} 220 1530 0 1 {name=l104 lab=A1}
 C {lab_pin.sym} 180 1500 0 0 {name=l105 lab=A1}
 C {lab_pin.sym} 220 1500 0 1 {name=l106 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 420 1470 0 1 {name=l107 lab=AH}
 C {lab_pin.sym} 420 1530 0 1 {name=l108 lab=A2}
 C {lab_pin.sym} 380 1500 0 0 {name=l109 lab=A1}
 C {lab_pin.sym} 420 1500 0 1 {name=l110 lab=VDD}
@@ -164,12 +160,12 @@ C {lab_pin.sym} 620 1680 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 580 1650 0 0 {name=l131 lab=VG}
 C {lab_pin.sym} 620 1650 0 1 {name=l132 lab=VDD}
 T {standby: both rails, and through the csa every bitline, at VDD} 0 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1770 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 220 1830 0 1 {name=l136 lab=A2}
-C {lab_pin.sym} 180 1800 0 0 {name=l137 lab=EN}
-C {lab_pin.sym} 220 1800 0 1 {name=l138 lab=VDD}
-T {output stage off} 290 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MNOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1770 0 1 {name=l135 lab=A2}
+C {lab_pin.sym} 220 1830 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 180 1800 0 0 {name=l137 lab=ENB}
+C {lab_pin.sym} 220 1800 0 1 {name=l138 lab=VSS}
+T {output stage fully on, so VRD starts from VDD and cannot collapse at wake} 290 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MPGOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 420 1830 0 1 {name=l140 lab=VG}
@@ -182,12 +178,12 @@ C {lab_pin.sym} 620 1830 0 1 {name=l144 lab=VRD}
 C {lab_pin.sym} 580 1800 0 0 {name=l145 lab=EN}
 C {lab_pin.sym} 620 1800 0 1 {name=l146 lab=VDD}
 T {bitlines, and so the cells, stay at VDD} 690 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=MPEI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=MPEI l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 820 1830 0 1 {name=l148 lab=ENB}
 C {lab_pin.sym} 780 1800 0 0 {name=l149 lab=EN}
 C {lab_pin.sym} 820 1800 0 1 {name=l150 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1800 0 0 {name=MNEI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1800 0 0 {name=MNEI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1770 0 1 {name=l151 lab=ENB}
 C {lab_pin.sym} 1020 1830 0 1 {name=l152 lab=VSS}
 C {lab_pin.sym} 980 1800 0 0 {name=l153 lab=EN}
@@ -204,3 +200,23 @@ C {lab_pin.sym} 420 930 0 1 {name=l302 lab=VSS}
 C {lab_pin.sym} 380 900 0 0 {name=l303 lab=EN}
 C {lab_pin.sym} 420 900 0 1 {name=l304 lab=VSS}
 T {footer: cuts the leakage of MNBD, which both replicas would otherwise carry in standby} 490 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=MPHS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 1 {name=l305 lab=VDD}
+C {lab_pin.sym} 1420 1830 0 1 {name=l306 lab=AH}
+C {lab_pin.sym} 1380 1800 0 0 {name=l307 lab=ENB}
+C {lab_pin.sym} 1420 1800 0 1 {name=l308 lab=VDD}
+T {mirror head switch: the followers hold both inputs on in standby, so A2 at VSS would otherwise draw current through the pair} 1490 1780 0 0 0.2 0.2 {}
+T {wake kick: the enable edge lifts the bias line to about its level, so every mirror on it starts within a few ns} 0 1890 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1950 0 0 {name=CKR model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1920 0 1 {name=l309 lab=EN}
+C {lab_pin.sym} 200 1980 0 1 {name=l310 lab=IBR}
+C {sg13g2_pr/cap_cmim.sym} 600 1950 0 0 {name=CBPK model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1920 0 1 {name=l311 lab=ENB}
+C {lab_pin.sym} 600 1980 0 1 {name=l312 lab=VBP}
+T {holds VBP against drain coupling of 64 inputs at read start, on ENB rather than VSS: VBP, held at VDD in standby, is coupled down by ENB to just under its level, where MP5D takes over fast} 660 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1950 0 0 {name=MPBH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1920 0 1 {name=l313 lab=VDD}
+C {lab_pin.sym} 1020 1980 0 1 {name=l314 lab=VBP}
+C {lab_pin.sym} 980 1950 0 0 {name=l315 lab=EN}
+C {lab_pin.sym} 1020 1950 0 1 {name=l316 lab=VDD}
+T {VBP at VDD in standby, so the kick starts from a known level} 1090 1930 0 0 0.2 0.2 {}

@@ -12,12 +12,12 @@ C {opin.sym} -400 -100 0 0 {name=p4 lab=IBR}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -60 0 0 {name=p6 lab=VSS}
 T {enable} 0 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 360 0 0 {name=MEP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 360 0 0 {name=MEP l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 360 0 0 {name=l2 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 80 390 0 1 {name=l3 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 80 360 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 360 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 360 0 0 {name=MEN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 330 0 1 {name=l5 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 360 360 0 0 {name=l6 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 400 390 0 1 {name=l7 sig_type=std_logic lab=VSS}
@@ -73,12 +73,12 @@ C {sg13g2_pr/rppd.sym} 380 880 0 0 {name=RREF w=1e-6 l=195e-6 model=rppd body=VS
 C {lab_pin.sym} 380 850 0 0 {name=l45 sig_type=std_logic lab=DEGEN}
 C {lab_pin.sym} 380 910 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {sets about 2 uA at tt} 450 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 880 0 0 {name=CKP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 880 0 0 {name=CKP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 850 0 0 {name=l47 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 700 910 0 0 {name=l48 sig_type=std_logic lab=BIASP}
 T {wake kick: couples BIASP down to about its level} 770 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 880 0 0 {name=CKN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 850 0 0 {name=l49 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1020 850 0 0 {name=l49 sig_type=std_logic lab=ENBB}
 C {lab_pin.sym} 1020 910 0 0 {name=l50 sig_type=std_logic lab=BIASN}
 T {start-up} 0 1040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1240 0 0 {name=MS1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -175,10 +175,10 @@ C {sg13g2_pr/cap_cmim.sym} 380 2680 0 0 {name=CRES model=cap_cmim w=154u l=154u 
 C {lab_pin.sym} 380 2650 0 0 {name=l110 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 380 2710 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {35 pF on the rail, always; a write returns up to 1.1 pC within 2 ns} 450 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=113u l=113u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=108u l=108u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2650 0 0 {name=l112 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2710 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {19 pF held at VSS in standby} 770 2670 0 0 0.2 0.2 {}
+T {17.5 pF held at VSS in standby; with the switch junctions it lands the rail on its level at tt} 770 2670 0 0 0.2 0.2 {}
 T {wake by charge sharing: the rail, held at VDD in standby, is joined to the discharged CWAKE at EN and lands near 0.65 VDD} 0 2840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 3040 0 0 {name=MCLAMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3010 0 1 {name=l114 sig_type=std_logic lab=VDD}
@@ -191,14 +191,20 @@ C {lab_pin.sym} 400 3010 0 1 {name=l118 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 360 3040 0 0 {name=l119 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 400 3070 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 3040 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 3040 0 0 {name=MSHN l=0.5u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 3010 0 1 {name=l122 sig_type=std_logic lab=SHARE}
-C {lab_pin.sym} 680 3040 0 0 {name=l123 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 720 3070 0 1 {name=l124 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 720 3040 0 1 {name=l125 sig_type=std_logic lab=VSS}
-T {transmission gate, then part of the rail} 770 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 3040 0 0 {name=MSHP l=0.5u w=60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 3040 0 0 {name=MSHP l=0.13u w=240u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 3010 0 1 {name=l126 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 1000 3040 0 0 {name=l127 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1040 3070 0 1 {name=l128 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 1040 3040 0 1 {name=l129 sig_type=std_logic lab=VDD}
+T {PMOS alone: an NMOS switch here leaked 7 uA from the clamped rail at ff and 105 C} 1090 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 3400 0 0 {name=MEP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 3370 0 1 {name=l901 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 40 3400 0 0 {name=l902 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 80 3430 0 1 {name=l903 sig_type=std_logic lab=ENBB}
+C {lab_pin.sym} 80 3400 0 1 {name=l904 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 3400 0 0 {name=MEN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 3370 0 1 {name=l905 sig_type=std_logic lab=ENBB}
+C {lab_pin.sym} 360 3400 0 0 {name=l906 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 400 3430 0 1 {name=l907 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 3400 0 1 {name=l908 sig_type=std_logic lab=VSS}
+T {late enable: its edge comes after the standby holds let go, so the kicks that it drives are not shunted} 480 3390 0 0 0.2 0.2 {}
