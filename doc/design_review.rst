@@ -66,15 +66,15 @@ is not built yet, the item stands in signoff/pending.
         cells, so standby counts their leakage twice               11.1 uA against the 14.6 uA counted twice        block's share
    F4   CI writes and reads row 15 only                  serious   Pattern row split by the lock: macro bench on    macro bench; column_pattern bench not built yet
                                                                    the critical row, column_pattern on all 16 words (pending)
-   F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; rails inside their band 20  wake row (pending); macro bench with no pause
-        paused its clock, so the wake was never                    ns after the wake edge (in work)
-        exercised
+   F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; charge-shared rails, wake   wake bench at every corner (wake row, pending
+        paused its clock, so the wake was never                    kicks and standby levels held near the operating at ff); macro bench with no pause
+        exercised                                                  point; 9 to 16 ns at tt and ss, 51 ns at ff
    F6   Power detector trips on one NMOS threshold,      serious   Detector whose trip does not follow one          por bench at every corner, 1 us and 1 ms ramps
         released at 1.08 V at ss                                   threshold (in work)                              (por_release pending)
    F7   Kit-cell logic leaks 3.5 uA at ff, 105 C, 1.32 V serious   None yet: the logic is to be powered down in     standby bench (4.0 uA of logic, standby pending)
         with the clock running                                     standby with an always-on reset and isolation
-   F8   sense_bias holds two loops with no loop bench    minor     Loop benches for the VBP loop and the VRD rail   loop benches at every corner (not yet in the
-                                                                   (in work)                                        configuration)
+   F8   sense_bias holds two loops with no loop bench    minor     VBP loop replaced by the diode replica MP5D;     vbp_loop and vrd_loop at every corner
+                                                                   loop benches on MP5D and on the VRD rail         (vbp_phase_margin, vrd_phase_margin)
    F9   In standby VPC and the bitlines float and drift  serious   VPC held at VDD in standby (in work); the        standby bench prints vpc_v, vssa_v and
         (0.55 V at 1.6 us at ff) with VSSA at 0.31 V               retention level is the standby lever             drift_pct; macro bench reads back after a 1 us
                                                                                                                     standby
@@ -83,10 +83,13 @@ is not built yet, the item stands in signoff/pending.
    F11  The write that the static margin calls safe      serious   None yet: write overdrive to be sized for the    column bench prints flip_ratio at every corner
         fails when V_WL is 30 mV low; the flip completes           flip time                                        (write_flip, pending)
         after the pulse
-   G1   A class-A buffer fast enough for the cycle needs serious   Class-AB output with long boost devices (in      loop benches, wake bench, power row
-        0.7 to 1.7 mA                                              work)
-   G2   References behind the buffers settle in tens to  serious   Fast nodes on the wake path (in work)            wake bench (pending)
-        hundreds of ns
+   G1   A class-A buffer fast enough for the cycle needs serious   Class-AB ota; its standby leakage set by minimum vwl_loop and vbl_loop on the real generators,
+        0.7 to 1.7 mA                                              length devices, which leak least in this kit     wake bench; in-cycle restore unshown (rails
+                                                                                                                    bench over the CPU limit); power row pending
+   G2   References behind the buffers settle in tens to  serious   Capacitive dividers, kicks from a late enable,   wake bench prints each node's settling time
+        hundreds of ns                                             VRD and VBP from held levels; the bias reference (VRD, VBP, VPC, VBI as well as the rails)
+                                                                   and the ota offset still drift at ff; the write
+                                                                   replica stays on the rail
    G3   A logic domain powered down in standby wakes     serious   Comes with the power-down of the logic, not      macro case with the start flops forced to 1, not
         without reset and can fire a random write                  built yet                                        built yet (pending with standby)
    G4   The footer cannot reverse-bias the cell NMOS;    serious   Device table against source level: 0.3 V on VSSA device table (make devices); standby bench

@@ -175,10 +175,10 @@ C {sg13g2_pr/cap_cmim.sym} 380 2680 0 0 {name=CRES model=cap_cmim w=154u l=154u 
 C {lab_pin.sym} 380 2650 0 0 {name=l110 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 380 2710 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {35 pF on the rail, always; a write returns up to 1.1 pC within 2 ns} 450 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=108u l=108u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=109.5u l=109.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2650 0 0 {name=l112 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2710 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {17.5 pF held at VSS in standby; with the switch junctions it lands the rail on its level at tt} 770 2670 0 0 0.2 0.2 {}
+T {18 pF held at VSS in standby; with the switch junctions the rail lands at 0.646 VDD, between its levels at tt and ss} 770 2670 0 0 0.2 0.2 {}
 T {wake by charge sharing: the rail, held at VDD in standby, is joined to the discharged CWAKE at EN and lands near 0.65 VDD} 0 2840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 3040 0 0 {name=MCLAMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3010 0 1 {name=l114 sig_type=std_logic lab=VDD}

@@ -51,9 +51,12 @@ C`, marked sim). The table of the latest whole run lands in
 | sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
 | standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.1 uA | ff, 105 C, 1.32 V | CI 4063cab | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
-| vwl_phase_margin | at least 60 deg | 67.6 deg | ff | CI | met |
-| vbl_phase_margin | at least 60 deg | 102.3 deg | ss | CI | met |
-| wake | at most 20 ns | no bench yet (about 2 to 4 us) | | | open |
+| vwl_phase_margin | at least 60 deg | 74.5 deg | ff | sim vwl_loop | met |
+| vbl_phase_margin | at least 60 deg | 87.7 deg | sf | sim vbl_loop | met |
+| vrd_phase_margin (project row) | at least 60 deg | 71.2 deg | ss | sim vrd_loop | met |
+| vbp_phase_margin (project row) | at least 60 deg | 92.4 deg | tt | sim vbp_loop | met |
+| bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | sim bias_start | met |
+| wake | at most 20 ns | 48.1 ns (16.3 to 19.9 ns at tt, ss and sf) | ff | sim wake | open, see section 2.3 |
 | por_release | 0.6 to 1.0 V | 1.08 V | ss, 1 us ramp | CI | open |
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
@@ -100,6 +103,54 @@ current averaged from 1.4 to 1.6 us) with the plan's split.
 
 The footer lifts VSSA to 0.31 V while the bitlines float to 0.55 V, and the
 current still drifts by 1.8% over the last 0.2 us.
+
+### 2.3 Wake and rail loops
+
+V_WL and V_BL wake by charge sharing. In standby V_BL is clamped at VDD and
+V_WL held at VSS, each beside a wake capacitor held at the other rail, and the
+enable joins them so that each rail lands near its level within a few
+nanoseconds. The bias reference, the ota biases, IBR, A2 and VBP are kicked
+or held near their operating levels so that the loops take over at once. The
+wake bench starts from the standby operating point, samples CEN low with a
+kit register at 40 ns and times each node to 10 mV of its level at 1 us. The
+table gives the settling times from the clock edge, from single runs of
+`signoff sim signoff/moclatch.toml wake --corner C` on the schematic netlists
+of the commit that brings this section.
+
+| Corner | settle_ns (row) | V_WL | V_BL | VRD | VBP | VPC | VBI |
+|---|---|---|---|---|---|---|---|
+| tt | 17.0 | 9.1 | 17.0 | 7.0 | 19.6 | 78 | 95 |
+| ss | 16.3 | 16.3 | 8.4 | 8.6 | 96 | 83 | 75 |
+| sf | 19.9 | 19.9 | 3.6 | 6.3 | 19.3 | 81 | 70 |
+| fs | 28.7 | 28.7 | 16.1 | 42.2 | 85 | 129 | 112 |
+| ff | 48.1 | 48.1 | 29.3 | 20.6 | 150 | 129 | 131 |
+
+The row holds at tt, ss and sf and misses at fs and ff. At ff the ota of
+vbl_gen has a systematic offset of about 30 mV on V_BL, so the shared level
+lands 40 mV above the final one, and the 4 MHz V_BL loop takes tens of
+nanoseconds to remove it; the kicked bias reference also lands low at ff and
+drifts for about 100 ns, which moves the ota offsets and VRD. At fs the VRD
+loop is slow. VPC and VBI, which time no rail of the row, still settle in 70
+to 130 ns.
+
+Each loop is opened at its amplifier input inside the real block, with its
+real loads. The phase margins below come from single runs of the loop
+benches on the schematic.
+
+| Loop | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| V_WL (vwl_loop) | 76.6 | 78.5 | 74.5 | 77.0 | 77.5 |
+| V_BL (vbl_loop) | 90.3 | 87.9 | 94.4 | 87.7 | 91.6 |
+| VRD (vrd_loop) | 84.5 | 71.2 | 126.9 | 76.2 | 148.0 |
+| VBP diode replica (vbp_loop) | 92.4 | 93.3 | 92.8 | 92.9 | 95.9 |
+
+The bias reference of vbl_gen starts from a dead supply with the enable high
+(bias_start bench, 1 us and 1 ms ramps) at every corner: its current is at
+90% of its final value before the ramp ends, and settles at 1.6 to 2.8 uA.
+
+The rails bench (back-to-back accesses, V_WL droop and V_BL rise) ran over 30
+CPU-minutes and stays out of the sign-off configuration, so the in-cycle
+restore of both rails is not shown.
 
 ## 3 Use
 
