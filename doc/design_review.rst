@@ -67,8 +67,8 @@ is not built yet, the item stands in signoff/pending.
    F4   CI writes and reads row 15 only                  serious   Pattern row split by the lock: macro bench on    macro bench; column_pattern bench not built yet
                                                                    the critical row, column_pattern on all 16 words (pending)
    F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; charge-shared rails, wake   wake bench at every corner (wake row, pending
-        paused its clock, so the wake was never                    kicks and standby levels held near the operating at ff); macro bench with no pause
-        exercised                                                  point; 9 to 16 ns at tt and ss, 51 ns at ff
+        paused its clock, so the wake was never                    kicks and standby levels held near the operating at fs and ff); macro bench with no pause
+        exercised                                                  point; 16 to 20 ns at tt, ss, sf; 48 ns at ff
    F6   Power detector trips on one NMOS threshold,      serious   Detector whose trip does not follow one          por bench at every corner, 1 us and 1 ms ramps
         released at 1.08 V at ss                                   threshold (in work)                              (por_release pending)
    F7   Kit-cell logic leaks 3.5 uA at ff, 105 C, 1.32 V serious   None yet: the logic is to be powered down in     standby bench (4.0 uA of logic, standby pending)

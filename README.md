@@ -49,7 +49,7 @@ C`, marked sim). The table of the latest whole run lands in
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
 | sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.1 uA | ff, 105 C, 1.32 V | CI 4063cab | open, see section 2.2 |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 16.2 uA | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 74.5 deg | ff | sim vwl_loop | met |
 | vbl_phase_margin | at least 60 deg | 87.7 deg | sf | sim vbl_loop | met |
@@ -104,6 +104,17 @@ current averaged from 1.4 to 1.6 us) with the plan's split.
 The footer lifts VSSA to 0.31 V while the bitlines float to 0.55 V, and the
 current still drifts by 1.8% over the last 0.2 us.
 
+The rail and sense bias work raised the figure to 16.2 uA (single run of the
+standby bench at ff, 105 C and 1.32 V on the schematic; the same bench on the
+netlists before that work gave 10.6 uA). Most of the rise is cell leakage:
+VPC now holds the bitlines at VDD in standby, so every cell keeps its state
+with VSSA at 0.38 V, where before the bitlines drifted down to 0.55 V. With
+that hold removed, in a scratch copy, the bench gave 12.3 uA with the bitlines
+at 0.61 V. The other 1.7 uA comes from the generators: the V_BL share switch,
+the ota sink of vbl_gen and the write replica footers leak from the clamped
+V_BL rail (1.7 uA for vbl_gen and 0.2 uA for vwl_gen in the wake bench at ff,
+against 0.4 uA for both before).
+
 ### 2.3 Wake and rail loops
 
 V_WL and V_BL wake by charge sharing. In standby V_BL is clamped at VDD and
@@ -147,6 +158,12 @@ benches on the schematic.
 The bias reference of vbl_gen starts from a dead supply with the enable high
 (bias_start bench, 1 us and 1 ms ramps) at every corner: its current is at
 90% of its final value before the ramp ends, and settles at 1.6 to 2.8 uA.
+
+With CEN low, vbl_gen, vwl_gen and sense_bias draw 462 uA at tt and 1.2 V
+(103, 48 and 311 uA; operating point of the schematic with the enable high)
+against 372 uA before the rail work. The rise comes from the class-AB otas,
+so the idle current of the macro bench will rise by about 0.09 mA. The macro
+bench was not run on these netlists.
 
 The rails bench (back-to-back accesses, V_WL droop and V_BL rise) ran over 30
 CPU-minutes and stays out of the sign-off configuration, so the in-cycle
