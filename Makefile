@@ -5,15 +5,17 @@
 SHELL   := bash
 XSCHEM  ?= xschem
 TCLSH   ?= tclsh
+MAGIC   ?= magic
 BUILD   := build
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/sense_column.spice
+LAYOUT  := $(BUILD)/layout/sense_column.gds
 
 BENCH_INC := $(BUILD)/bench/macro_pattern.inc
 
-.PHONY: all netlists logic benches test clean
+.PHONY: all netlists logic benches layout test clean
 .NOTPARALLEL:
-all: netlists logic benches
+all: netlists logic benches layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -31,6 +33,11 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING\|FLOATING' $@ >&2 || { echo "$@ has a missing symbol or a floating pin" >&2; rm -f $@; exit 1; }
+
+# The sense column is hand-written SPICE, read by sign-off from the same folder
+$(BUILD)/netlist/sense_column.spice: spice/sense_column.spice
+	@mkdir -p $(@D)
+	cp $< $@
 
 # Generators carry a copy of the ota in their netlists
 $(BUILD)/netlist/vwl_gen.spice $(BUILD)/netlist/vbl_gen.spice: xschem/ota.sch xschem/ota.sym
@@ -64,6 +71,28 @@ $(BUILD)/netlist/vbl_gen_open.spice: $(BUILD)/netlist/vbl_gen.spice
 -include rtl/logic.mk
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The script reads the sizes and nets of its devices from the leaf netlists.
+
+layout: $(LAYOUT)
+
+$(BUILD)/layout/sense_column.gds: layout/sense_column.tcl $(BUILD)/netlist/cell4t.spice \
+                                  $(BUILD)/netlist/csa.spice $(BUILD)/netlist/vsa.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && NETLIST_DIR=$(abspath $(BUILD)/netlist) LAYOUT_GDS=$(abspath $@) \
+	    $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $(abspath $<) > sense_column.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/sense_column.log)" >&2; exit 1; }
+
+# The committed picture of the layout
+PYTHON_EXE ?= python3
+.PHONY: layout-plot
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $< doc/sense_column.png
+
+# ------------------------------------------------------------------------------
 # Bench stimulus
 # ------------------------------------------------------------------------------
 
@@ -94,6 +123,32 @@ macro-full:
 	signoff sim signoff/moclatch.toml macro --corner tt
 	rm -f $(BENCH_INC)
 
+
+# Each block's shortest bench at the crossings of the corner ranges, once, for
+# the record in doc/crossings.rst. Nominal runs, no mismatch samples.
+CROSS_CORNERS ?= ff_low sf_hot fs_cold ss_rc_fast ff_rc_slow
+CROSS_BENCHES ?= por vwl_loop vbl_loop column read stability
+CROSS_JOBS    ?= 2
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@status=0; for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 -j $(CROSS_JOBS) \
+	        > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep '^row \|error' $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Layout rules
+# ------------------------------------------------------------------------------
+# LU.b and the wide-metal spacing on a given stream, for example
+# make layout-rules GDS=build/gds/sense_column.gds (TOP=cell if it has several)
+.PHONY: layout-rules
+layout-rules:
+	@test -n "$(GDS)" || { echo "layout-rules: give the stream as GDS=file.gds" >&2; exit 1; }
+	$(TCLSH) scripts/layout_rules.tcl $(if $(TOP),-top $(TOP)) $(GDS)
 
 # ------------------------------------------------------------------------------
 # Tests

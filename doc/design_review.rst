@@ -9,7 +9,8 @@ The table lists every finding raised against the plan, with the failing case,
 its severity, the fix taken or the reason for none, and the test or run that
 covers it. R1 to R11 came from the first review of the plan, C1 to C3 from the
 second, N1 to N5 from simulation of the first cut, and F1 to F11 and G1 to G5
-from the review of the first cut and of the changed plan. Where the covering run
+from the review of the first cut and of the changed plan, and P1 to P3 from
+the layout and the crossing runs of this issue. Where the covering run
 is not built yet, the item stands in signoff/pending.
 
 .. table:: Findings
@@ -66,11 +67,11 @@ is not built yet, the item stands in signoff/pending.
         cells, so standby counts their leakage twice               11.1 uA against the 14.6 uA counted twice        block's share
    F4   CI writes and reads row 15 only                  serious   Pattern row split by the lock: macro bench on    macro bench; column_pattern bench not built yet
                                                                    the critical row, column_pattern on all 16 words (pending)
-   F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; charge-shared rails, wake   wake bench at every corner (wake row, pending
-        paused its clock, so the wake was never                    kicks and standby levels held near the operating at fs and ff); macro bench with no pause
-        exercised                                                  point; 16 to 20 ns at tt, ss, sf; 48 ns at ff
-   F6   Power detector trips on one NMOS threshold,      serious   Detector whose trip does not follow one          por bench at every corner, 1 us and 1 ms ramps
-        released at 1.08 V at ss                                   threshold (in work)                              (por_release pending)
+   F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; rails inside their band 20  wake row (pending); macro bench with no pause
+        paused its clock, so the wake was never                    ns after the wake edge (in work)
+        exercised
+   F6   Power detector trips on one NMOS threshold,      serious   Trip on the hv against lv NMOS threshold         por bench at every corner, 1 us and 1 ms ramps
+        released at 1.08 V at ss                                   difference; 0.708 to 0.903 V on the schematic    (por_release and five por rows met)
    F7   Kit-cell logic leaks 3.5 uA at ff, 105 C, 1.32 V serious   None yet: the logic is to be powered down in     standby bench (4.0 uA of logic, standby pending)
         with the clock running                                     standby with an always-on reset and isolation
    F8   sense_bias holds two loops with no loop bench    minor     VBP loop replaced by the diode replica MP5D;     vbp_loop and vrd_loop at every corner
@@ -97,4 +98,13 @@ is not built yet, the item stands in signoff/pending.
                                                                    bitline retention level must carry the rest
    G5   All 16 words in the whole macro take about 185   serious   Pattern split into macro and column_pattern      column_pattern bench not built yet (pending)
         CPU-minutes a run                                          benches
+   P1   The drawn column's bitlines carry about 65 fF,   serious   None yet: the layout key waits, and the write    column bench on the extracted column (1 bit
+        five times the 12 fF estimate, and the lone 1              overdrive or pulse must grow (write_flip)        error at tt, layout-key pending)
+        among zeros no longer flips at tt
+   P2   The column and read benches lost their first     serious   First clock edge at 15 ns, after the chains      column and read benches at ff and at every hot
+        clock edge at hot corners: a power-up glitch               drain                                            crossing (doc/crossings.rst)
+        ran down the timer chain and held the start
+        flop cleared
+   P3   The por bench at fs and -40 C stops with         minor     None yet                                         make crossings (pending crossings:por:fs_cold)
+        timestep too small on the 1 ms ramp
    ==== ================================================ ========= ================================================ ================================================

@@ -85,10 +85,38 @@ tt. The write of the inverse checkerboard then fails in the macro bench
 restored within the cycle is needed.
 
 **Slow wake.** The ota settles its 25 pF V_WL rail in 2 to 4 us. The macro
-bench stops the clock for 4 us after the first wake; the wake row is open.
+bench stopped the clock for 4 us after the first wake; the wake row is open.
+Two attempts on branches (not on main) are recorded here with their single
+`signoff sim` runs on the schematic.
+
+1. Branch wip-rails: a class-AB ota and charge-shared rails in vwl_gen and
+   vbl_gen. The wake bench settled in 17.6 ns at ff but 39 ns at tt and
+   140 ns at ss, because VRD from sense_bias took 100 to 300 ns, and the
+   NMOS half of the vbl_gen charge-share switch leaked 8 uA at ff.
+2. Branch wip-wake: wip-rails merged with the sense_bias rework (a diode
+   replica for VBP, VPC held at VDD in standby), a held gate on the read
+   level amplifier, wake kicks from a delayed enable and a PMOS-only share
+   switch. The wake bench settled in 17.0 ns (tt), 16.3 (ss), 19.9 (sf),
+   28.7 (fs) and 48.1 ns (ff); at ff the V_BL ota has about 30 mV of
+   systematic offset, so the charge-shared V_BL lands 40 mV off and its
+   4 MHz loop closes the rest slowly. Every loop kept at least 71 degrees.
+   The standby bench at ff rose from 10.6 to 16.2 uA, mostly because the
+   bitlines are now held at VDD in standby, and with CEN low the generators
+   and sense bias draw 462 uA against 372 uA on main at tt (operating
+   point). Both rises break the rule that a change must not raise the
+   standby or power figures, so the branch was not merged.
 
 **Power detector spread.** Release of REFSET ranges from 0.64 to 1.08 V over
 corners and ramps, outside 0.6 to 1.0 V at ss and sf with a 1 us ramp.
+The detector tripped on one NMOS threshold behind a divider, and that
+threshold alone moves by about 0.22 V from ff, 105 C to ss, -40 C. It now
+trips on the difference between a thick-oxide and a thin-oxide NMOS threshold,
+which moves far less. The por bench of this issue (`signoff sim ... por` at
+each corner, schematic) gives a release from 0.708 V (fs, 1 ms ramp) to
+0.903 V (ss, 1 us ramp) and a settled current of at most 0.42 uA (ff). Note
+that the new detector holds VSSA at VSS until it trips. A 5-sample mismatch
+run at ss on the helper branch released one sample at 1.08 V; the lock holds
+this row without mismatch samples, so that case is not in CI.
 
 **Logic leakage.** The 140 kit cells of the logic leak 2.9 uA at ff, 105 C, and
 3.5 uA with the clock running into the clock gate, against a 3 uA limit for
@@ -124,6 +152,67 @@ the pulse lasts 3.38 ns (both at 0.15 VDD), so the write at tt succeeds only
 because the cell regenerates after its wordline has fallen. At ss and -40 C
 neither written cell flips. The row write_flip (0.7 of the pulse) is open.
 
+**First clock edge lost at ff.** At ff and 105 C the column bench gave no
+wordline pulse and the read bench no read, so write_flip, write_typical and
+read_access had no value there; the same held at every hot crossing. The
+start flops of pulse_timer glitch to about 0.3 V while their supply vddl
+rises, and the glitch runs down the delay chain. At ff its last tap was
+still high at 8.3 ns and held the write start flop cleared through the
+first clock edge at 5 ns. In the macro the power detector holds the reset
+for far longer than the chain takes to drain, so only the benches were
+wrong. The column bench now gives the first clock edge at 15 ns, and at ff
+it then gave 0 bit errors and a flip ratio of 0.77. The read bench with the
+same change read all four values at ff, 105 C and 1.08 V with 6.26 ns of
+access time, but the CI run of commit 5587434 showed that at tt it then
+misreads a 1 (2 mV of signal). Single runs at tt gave 23.7 mV of signal with
+the first edge at 5 ns and 12 mV at 10 ns, so the read path drifts after
+power-up in a way that is not yet found. The read bench keeps its edge at
+5 ns, so its hot runs still lose that edge and give no read (`signoff sim`
+runs, schematic).
+
+**Write at ss, three attempts.** Each attempt ran the column bench at ss,
+-40 C and 1.08 V by hand (the deck that `signoff sim ... column --corner ss`
+writes), with V_WL and V_BL forced by ideal sources in place of the two
+generators, so the level could be swept. The generators themselves were not
+changed, and none of these runs is a sign-off figure. Every case still had
+2 or more bit errors.
+
+1. Levels alone. V_WL from 0.32 to 0.44 V and V_BL from 0.70 to 0.45 V, with
+   the landed write_driver. The lowered bitline took 4 ns to fall from 1.08
+   to 0.70 V and stalled near 0.62 V when V_BL was 0.50 V, because the
+   follower M13 and the PMOS switch M11 are both near their threshold at the
+   end of the swing. No cell flipped on either pulse.
+2. Write driver. Follower and its replica four times wider, and an NMOS
+   switch (8 um x 0.3 um) beside M11 and M12. The bitline now reached a
+   0.45 V V_BL within 2 ns. The written node /DN first follows the bitline
+   through MP2 only to about 0.85 V, one PMOS threshold above DN, and from
+   there MN2 alone discharges it, at about 85 mV/ns with 0.37 V on its gate
+   (its threshold at ss and -40 C is near 0.33 V). It reached 0.65 V when
+   WL_RW fell, above the trip of inverter 1, so the cell went back.
+3. Longer pulses. The same driver with 16 delay cells a pulse (6.8 ns at ss).
+   With V_WL at 0.40 V and V_BL at 0.45 V both written cells flipped, but
+   the bench still had 4 bit errors: a 0 cell of row 14 and a reference
+   cell on the lowered bitline flipped as well, and a 1 cell of row 14 was
+   lost. A cell that holds 0 on a lowered BL has its /DN pulled down with
+   the bitline through MP2, and 0.45 V is below the trip of inverter 1,
+   which is powered from the held bitline at VDD. V_BL therefore has a
+   floor set by the unselected cells, near 0.6 V at ss. With V_WL at 0.32 V
+   the written 1 did not flip (3 bit errors). With V_BL at 0.65 V and V_WL
+   at 0.40 V both written cells flipped (the 1 over 0 in 6.69 ns against a
+   6.8 ns pulse, a ratio near 1.0), yet 0 and 1 cells of row 14 on both the
+   lowered and the held bitline still changed state (3 bit errors), so the
+   floor is not the only disturb. Its cause was not found in these runs.
+   Points at 0.55 and 0.60 V did not reach an operating point in the
+   scratch deck.
+
+The cause is the cell: the written node carries the gates of MN1 and MP1
+(about 2.9 um2) and is discharged by one NMOS at a V_WL that the read
+stability keeps near its threshold at ss and -40 C, while V_BL cannot go
+much below 0.6 V without flipping the unselected cells of the column. The
+window that remains at ss needs longer pulses, a V_WL near 0.40 V and a
+faster bitline together, or a cell with less gate area on its nodes, traded
+against stability and standby. None of the three is landed, and write_flip
+stays open with no flip at ss.
 **Share switch leaking from the clamped rail.** The charge-shared wake of
 vbl_gen holds V_BL at VDD and its wake capacitor at VSS in standby, joined by
 a transmission gate of 60 um devices. At ff, 105 C and 1.32 V the NMOS half
@@ -228,6 +317,11 @@ accesses after a wake fail (35 bit errors at ff and 1.08 V).
 111 read runs of about 67 s, and 56 for 1,000 stability runs. The macro bench
 in CI was cut to the critical row, and the full 16-row pattern is the make
 target macro-full, not run in this issue.
+The macro bench at tt (`signoff sim ... macro --corner tt`, one thread,
+schematic) spent 16,668 time points and 1,603 s with the project's reltol of
+1e-4, and 7,743 points and 753 s with 1e-3, for 48 bit errors in both and
+rail figures and charges within 0.5%. The macro bench now sets reltol to 1e-3
+for itself; every other bench keeps 1e-4.
 
 **Loop benches on copied loads.** The vwl_loop and vbl_loop benches loaded a
 bare ota with capacitors typed into the deck, which no longer matched the
@@ -243,3 +337,51 @@ the sparse solver. The wake bench with whole columns as load did not converge
 in standby at ss either, and its transient operating point ran for 16 minutes.
 The wake bench now loads the bias lines with the csa and the rail with the
 write drivers, and leaves out the cells, which load none of the timed rails.
+
+1.5 Sense column layout
+-----------------------
+
+Each entry below was met on the extracted sense column in the read bench at
+tt (``signoff sim signoff/moclatch.toml read --corner tt --samples 0``) or in
+ngspice runs of that bench's deck with the extracted netlist edited by hand.
+
+**One track a net in each channel.** The first layout gave every net its own
+track in each channel, ran every track out to a spine beside the rows, and
+put 85 fF on CSO and 160 fF on the write delay nodes. The read signal fell to
+5 mV. Tracks now share a row of the channel where they do not overlap, the
+sense nets take the rows nearest the devices, and each spine stands near the
+middle of its terminals, which brought CSO to 23 fF. The bitline spines run
+over the cells, which halved the bitline wiring to about 65 fF.
+
+**I0 source split into fingers.** The layout first drew MPB1 and MPB2 (32 um
+by 1 um) as eight 4 um fingers each. In the kit's models the fingers carry
+visibly less current than the single 32 um finger of the schematic, and CSO
+sat near 0.86 V with 3.4 mV of signal on a read of 1 even with every wiring
+capacitor taken out of the extracted netlist. Merging the fingers back in that
+netlist restored 25 mV, while merging any other split devices did not. MPB1
+and MPB2 are now one finger each, as the schematic gives them.
+
+**Sense latch offset from its wiring.** With every vsa source on the left and
+the two halves of the latch at different places in the NMOS and PMOS rows, O
+and OB carried 11.5 and 13.8 fF of wiring, QI and QIB 11.3 and 18.9 fF, and
+the latch read 1 with 42 mV at its inputs. The vsa is now mirrored about its
+tail with the sources and drains of its right half exchanged, both rows are
+padded onto one axis, and the second spine of each pair takes the mirror of
+the first one's slot. O and OB then carry 10.1 and 10.7 fF, and the read at tt
+has no error.
+
+**Write of 1 on the extracted column.** On the schematic the lone 1 among
+zeros of the column bench flips 3.66 ns after the WL_RW edge, already after
+its 3.38 ns pulse (write_flip is open). On the extracted column at tt it does
+not flip at all, so write_typical misses with one bit error
+(``signoff sim signoff/moclatch.toml column --corner tt --samples 0``). Taking
+either the bitline capacitors (about 65 fF each) or the cells' DN and DNB
+capacitors (5.4 fF each) out of the extracted netlist lets it flip, at 3.99
+and 3.42 ns, so the write sits on an edge that either load tips. Drawing each
+cell's own spines near the middle of its terminals took DN from 9.2 to 5.4 fF
+and was not enough. Not fixed: the write overdrive or its pulse must grow, and
+the cell pitch of 9.465 um gives bitlines about five times the 12 fF that the
+schematic estimated. Because write_typical is a met row, the layout key of
+the sense column is not yet in signoff/moclatch.toml, and the macro, read and
+column benches in CI still simulate the schematic with its 12 fF estimate.
+The drawn column is checked in its own configuration.
