@@ -111,4 +111,44 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 .meas tran vpc_v    find v(vpc)    at={tstop}
 .meas tran bl_v     find v(xarray.xcol15.bl) at={tstop}
 
+* ------------------------------------------------------------------------------
+* Retention
+* ------------------------------------------------------------------------------
+* Every cell, the reference row too, must keep the state it held at 0.6 us
+* and still split its nodes by at least half of its own supply (bitline
+* over VSSA) at the end, so no cell may drift towards its trip point.
+
+.control
+set num_threads=1
+run
+
+let retention_errors = 0
+let split_min = 10
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran bl_end find v(xarray.xcol$col.bl) at=1.6u
+  meas tran blb_end find v(xarray.xcol$col.blb) at=1.6u
+  meas tran vssa_end find v(vssa) at=1.6u
+  foreach cell xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xref
+    let split = v(xarray.xcol$col.$cell.dn) - v(xarray.xcol$col.$cell.dnb)
+    meas tran split_early find split at=0.6u
+    meas tran split_end find split at=1.6u
+    let supply = bl_end - vssa_end
+    if blb_end < bl_end
+      let supply = blb_end - vssa_end
+    end
+    let ratio = abs(split_end) / supply
+    if (split_early * split_end <= 0) or (ratio < 0.5)
+      let retention_errors = retention_errors + 1
+    end
+    if ratio < split_min
+      let split_min = ratio
+    end
+  end
+end
+let split_min_pct = split_min * 100
+echo "retention_errors = $&retention_errors"
+echo "split_min_pct = $&split_min_pct"
+quit 0
+.endc
+
 .end

@@ -213,6 +213,7 @@ window that remains at ss needs longer pulses, a V_WL near 0.40 V and a
 faster bitline together, or a cell with less gate area on its nodes, traded
 against stability and standby. None of the three is landed, and write_flip
 stays open with no flip at ss.
+
 **Share switch leaking from the clamped rail.** The charge-shared wake of
 vbl_gen holds V_BL at VDD and its wake capacitor at VSS in standby, joined by
 a transmission gate of 60 um devices. At ff, 105 C and 1.32 V the NMOS half
@@ -261,6 +262,33 @@ nanoseconds lets the ota drive the rail during the share. V_WL landed 17 mV
 high and V_BL 12 mV low at tt, and the loops (10 and 4 MHz) then took tens
 of nanoseconds to remove the error. The share switches are wider and of
 minimum length, and both wake capacitors are trimmed for the landing at tt.
+
+**Bitlines held at VDD in standby.** To make the cells' retention supply a
+defined one, VPC was pulled to VDD in standby, and through the csa every
+bitline with it. The cells then leak across 1.32 V minus VSSA at ff and
+105 C, and the standby bench rose from 10.6 to 16.2 uA. VPC is now held two
+PMOS diode drops below VDD in standby. One drop (0.5 um x 2 um) put VPC at
+0.79 V and the bench at 12.3 uA; two drops of 1 um x 1 um put it at 0.61 V
+and gave 12.0 uA, against 0.54 V and 10.6 uA with VPC floating on main
+(`signoff sim ... standby --corner ff`, schematic).
+
+**Mirror across finger widths.** Halving MNI and MPDI in sense_bias, to halve
+the 149 uA of the I0 reference, moved VBI from 0.35 to 0.52 V at tt rather
+than leaving it in place. In the kit's lv PMOS model a single 32 um finger
+at 1 um length needs about 0.14 V less gate drive than a 16 um finger at the
+same current density (operating points of single diodes at tt), so a mirror
+between unlike finger widths is not a ratio of widths. MPDI stays a copy of
+the column source, and the idle current was taken out of the otas instead.
+
+**Idle current of the class-AB otas.** With CEN low at tt, vbl_gen, vwl_gen
+and sense_bias drew 462 uA against 372 uA on main (operating point with the
+enable held high, the loads of the wake bench). The two otas alone took 87
+and 48 uA, of which 28 and 20 uA were the standing current of the output
+mirrors. Their bias, the standing current of the output diodes and the
+output mirror ratio were cut, and the read level amplifier's tail halved,
+which brings the three blocks to 370 uA. The cost is the ota's largest
+output current: at ff the V_BL ota can no longer source the write replicas,
+V_BL settles 65 mV low, and the wake takes 193 ns there.
 
 1.4 Benches and tools
 ---------------------

@@ -106,7 +106,7 @@ C {lab_pin.sym} 380 750 0 0 {name=l239 lab=IBR}
 C {lab_pin.sym} 420 750 0 1 {name=l240 lab=VSS}
 T {quarter of MNI} 490 730 0 0 0.2 0.2 {}
 T {read level rail: follows VREF, so it does not wait for the bitlines on VPC at wake} 0 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MNT l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MNT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l91 lab=TL}
 C {lab_pin.sym} 420 1230 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 380 1200 0 0 {name=l93 lab=IBR}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 620 1620 0 1 {name=l129 lab=VRD}
 C {lab_pin.sym} 620 1680 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 580 1650 0 0 {name=l131 lab=VG}
 C {lab_pin.sym} 620 1650 0 1 {name=l132 lab=VDD}
-T {standby: both rails, and through the csa every bitline, at VDD} 0 1740 0 0 0.25 0.25 {}
+T {standby: VRD at VDD, VPC and through the csa every bitline at the retention level} 0 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MNOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 1 {name=l135 lab=A2}
 C {lab_pin.sym} 220 1830 0 1 {name=l136 lab=VSS}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 620 1770 0 1 {name=l143 lab=VDD}
 C {lab_pin.sym} 620 1830 0 1 {name=l144 lab=VRD}
 C {lab_pin.sym} 580 1800 0 0 {name=l145 lab=EN}
 C {lab_pin.sym} 620 1800 0 1 {name=l146 lab=VDD}
-T {bitlines, and so the cells, stay at VDD} 690 1780 0 0 0.2 0.2 {}
+T {VRD at VDD} 690 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=MPEI l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 820 1830 0 1 {name=l148 lab=ENB}
@@ -190,10 +190,21 @@ C {lab_pin.sym} 980 1800 0 0 {name=l153 lab=EN}
 C {lab_pin.sym} 1020 1800 0 1 {name=l154 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l243 lab=VDD}
-C {lab_pin.sym} 1220 1830 0 1 {name=l244 lab=VPC}
+C {lab_pin.sym} 1220 1830 0 1 {name=l244 lab=VPH}
 C {lab_pin.sym} 1180 1800 0 0 {name=l245 lab=EN}
 C {lab_pin.sym} 1220 1800 0 1 {name=l246 lab=VDD}
-T {bitline retention level} 1290 1780 0 0 0.2 0.2 {}
+T {standby switch} 1290 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1950 0 0 {name=MPRT l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1920 0 1 {name=l317 lab=VPH}
+C {lab_pin.sym} 1220 1980 0 1 {name=l318 lab=VPM}
+C {lab_pin.sym} 1180 1950 0 0 {name=l319 lab=VPM}
+C {lab_pin.sym} 1220 1950 0 1 {name=l320 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=MPRU l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l321 lab=VPM}
+C {lab_pin.sym} 1220 2130 0 1 {name=l322 lab=VPC}
+C {lab_pin.sym} 1180 2100 0 0 {name=l323 lab=VPC}
+C {lab_pin.sym} 1220 2100 0 1 {name=l324 lab=VDD}
+T {bitline retention level, two PMOS drops below VDD; at ff and 105 C it lies just under the level where the cells and the bitline switches leak alike, so it costs no current there} 1290 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNBF l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l301 lab=BDS}
 C {lab_pin.sym} 420 930 0 1 {name=l302 lab=VSS}
