@@ -125,11 +125,11 @@ run
 let retention_errors = 0
 let split_min = 10
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran bl_end find v(xarray.xcol$col.bl) at=1.6u
-  meas tran blb_end find v(xarray.xcol$col.blb) at=1.6u
+  meas tran bl_end find v(xarray.xcol{$col}.bl) at=1.6u
+  meas tran blb_end find v(xarray.xcol{$col}.blb) at=1.6u
   meas tran vssa_end find v(vssa) at=1.6u
   foreach cell xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xref
-    let split = v(xarray.xcol$col.$cell.dn) - v(xarray.xcol$col.$cell.dnb)
+    let split = v(xarray.xcol{$col}.{$cell}.dn) - v(xarray.xcol{$col}.{$cell}.dnb)
     meas tran split_early find split at=0.6u
     meas tran split_end find split at=1.6u
     let supply = bl_end - vssa_end

@@ -144,8 +144,8 @@ C {lab_pin.sym} 400 2090 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 2120 0 0 {name=l94 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 400 2150 0 1 {name=l95 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 400 2120 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {class-AB output: eightfold mirrors of the two diodes, so only the rail capacitance compensates} 0 2280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 2480 0 0 {name=MDP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {class-AB output: sixteen-fold mirrors of the two diodes, so only the rail capacitance compensates} 0 2280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 2480 0 0 {name=MDP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 2450 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 2480 0 0 {name=l98 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 80 2510 0 1 {name=l99 sig_type=std_logic lab=PG}
@@ -155,8 +155,8 @@ C {lab_pin.sym} 400 2450 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 2480 0 0 {name=l102 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 400 2510 0 1 {name=l103 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 400 2480 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {eight times MDP: 8 I0 standing} 450 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2480 0 0 {name=MDN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 fingers of MDP: 16 I0 standing, eight times the tail at full imbalance} 450 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2480 0 0 {name=MDN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2450 0 1 {name=l105 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 680 2480 0 0 {name=l106 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 720 2510 0 1 {name=l107 sig_type=std_logic lab=VSS}

@@ -104,13 +104,13 @@ C {lab_pin.sym} 1040 1270 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 1240 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {pulls the pmos gates down until BIASN rises} 1090 1230 0 0 0.2 0.2 {}
 T {bias outputs} 0 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1600 0 0 {name=MIO l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1600 0 0 {name=MIO l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 1570 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 1600 0 0 {name=l68 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 80 1630 0 1 {name=l69 sig_type=std_logic lab=IBO}
 C {lab_pin.sym} 80 1600 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {own ota, half the vwl_gen ota: its rail settles by charge sharing} 130 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 1600 0 0 {name=MIW l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {own ota, four times the vwl_gen ota for the write replica load} 130 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1600 0 0 {name=MIW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 1600 0 0 {name=l72 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 400 1630 0 1 {name=l73 sig_type=std_logic lab=IBW}
@@ -175,11 +175,11 @@ C {sg13g2_pr/cap_cmim.sym} 380 2680 0 0 {name=CRES model=cap_cmim w=154u l=154u 
 C {lab_pin.sym} 380 2650 0 0 {name=l110 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 380 2710 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {35 pF on the rail, always; a write returns up to 1.1 pC within 2 ns} 450 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=114.5u l=114.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=109.5u l=109.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2650 0 0 {name=l112 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2710 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {20 pF held at VSS in standby; with the switch junctions the rail lands near 0.625 VDD, its level at tt} 770 2670 0 0 0.2 0.2 {}
-T {wake by charge sharing: the rail, held at VDD in standby, is joined to the discharged CWAKE at EN and lands near 0.63 VDD} 0 2840 0 0 0.25 0.25 {}
+T {18 pF held at VSS in standby; with the switch junctions the rail lands at 0.646 VDD, between its levels at tt and ss} 770 2670 0 0 0.2 0.2 {}
+T {wake by charge sharing: the rail, held at VDD in standby, is joined to the discharged CWAKE at EN and lands near 0.65 VDD} 0 2840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 3040 0 0 {name=MCLAMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3010 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 3040 0 0 {name=l115 sig_type=std_logic lab=EN}
@@ -191,18 +191,12 @@ C {lab_pin.sym} 400 3010 0 1 {name=l118 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 360 3040 0 0 {name=l119 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 400 3070 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 3040 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 3040 0 0 {name=MSHP l=0.13u w=480u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 3040 0 0 {name=MSHP l=0.13u w=240u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 3010 0 1 {name=l126 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 1000 3040 0 0 {name=l127 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1040 3070 0 1 {name=l128 sig_type=std_logic lab=SHS}
+C {lab_pin.sym} 1040 3070 0 1 {name=l128 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 1040 3040 0 1 {name=l129 sig_type=std_logic lab=VDD}
 T {PMOS alone: an NMOS switch here leaked 7 uA from the clamped rail at ff and 105 C} 1090 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 3200 0 0 {name=MSHQ l=0.13u w=480u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 3170 0 1 {name=l130 sig_type=std_logic lab=SHS}
-C {lab_pin.sym} 1000 3200 0 0 {name=l131 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1040 3230 0 1 {name=l132 sig_type=std_logic lab=SHARE}
-C {lab_pin.sym} 1040 3200 0 1 {name=l133 sig_type=std_logic lab=VDD}
-T {stacked pair of twice the width: the same on-resistance, and the floating middle node cuts the standby leakage of one 240 um device (2 uA at ff and 105 C) severalfold} 1090 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 3400 0 0 {name=MEP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3370 0 1 {name=l901 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 3400 0 0 {name=l902 sig_type=std_logic lab=ENB}

@@ -170,46 +170,54 @@ nanoseconds. The bias reference, the ota biases, IBR, A2 and VBP are kicked
 or held near their operating levels so that the loops take over at once. The
 wake bench starts from the standby operating point, samples CEN low with a
 kit register at 40 ns and times each node to 10 mV of its level at 1 us. The
-table gives the settling times from the clock edge, from single runs of
-`signoff sim signoff/moclatch.toml wake --corner C` on the schematic netlists
-of the commit that brings this section.
+table gives the settling times in ns from the clock edge, from single runs
+of `signoff sim signoff/moclatch.toml wake --corner C` on the schematic
+netlists of the commit that brings this section.
 
 | Corner | settle_ns (row) | V_WL | V_BL | VRD | VBP | VPC | VBI |
 |---|---|---|---|---|---|---|---|
-| tt | 17.0 | 9.1 | 17.0 | 7.0 | 19.6 | 78 | 95 |
-| ss | 16.3 | 16.3 | 8.4 | 8.6 | 96 | 83 | 75 |
-| sf | 19.9 | 19.9 | 3.6 | 6.3 | 19.3 | 81 | 70 |
-| fs | 28.7 | 28.7 | 16.1 | 42.2 | 85 | 129 | 112 |
-| ff | 48.1 | 48.1 | 29.3 | 20.6 | 150 | 129 | 131 |
+| tt | 24.4 | 8.4 | 24.4 | 8.6 | 29.3 | 69 | 49 |
+| ss | 16.3 | 16.3 | 8.8 | 9.6 | 118 | 97 | 92 |
+| sf | 24.6 | 24.6 | 3.8 | 8.8 | 91 | 86 | 75 |
+| fs | 44.2 | 44.2 | 31.8 | 43.4 | 92 | 112 | 100 |
+| ff | 70.1 | 70.1 | 50.2 | 21.6 | 152 | 132 | 130 |
 
-The row holds at tt, ss and sf and misses at fs and ff. At ff the ota of
-vbl_gen has a systematic offset of about 30 mV on V_BL, so the shared level
-lands 40 mV above the final one, and the 4 MHz V_BL loop takes tens of
-nanoseconds to remove it; the kicked bias reference also lands low at ff and
-drifts for about 100 ns, which moves the ota offsets and VRD. At fs the VRD
-loop is slow. VPC and VBI, which time no rail of the row, still settle in 70
-to 130 ns.
+The row holds at ss only. Both otas now run at a lower bias, so that the
+current with CEN low is no higher than it was before the fast wake (below).
+The charge share lands V_BL at about 0.646 VDD, while the loop holds it at
+0.638 VDD at tt, 0.649 at ss and 0.614 at ff (from the systematic offset of
+the class-AB ota), and the slower ota removes that landing error in tens of
+nanoseconds. At ff the error is about 40 mV, and V_WL, whose write replicas
+hang on V_BL, follows it. These causes are read from the final levels and
+settling times of the runs above; the waveforms were not examined. With a
+wake capacitor 1.4% larger V_BL settled in 3.6 ns at tt but in 48 ns at ss,
+so one trim of the landing cannot serve every corner at this bias.
 
 Each loop is opened at its amplifier input inside the real block, with its
-real loads. The phase margins below come from single runs of the loop
-benches on the schematic.
+real loads. The phase margins below, in degrees, come from single runs of
+the loop benches on the schematic of the same commit.
 
 | Loop | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| V_WL (vwl_loop) | 76.6 | 78.5 | 74.5 | 77.0 | 77.5 |
-| V_BL (vbl_loop) | 90.3 | 87.9 | 94.4 | 87.7 | 91.6 |
-| VRD (vrd_loop) | 84.5 | 71.2 | 126.9 | 76.2 | 148.0 |
-| VBP diode replica (vbp_loop) | 92.4 | 93.3 | 92.8 | 92.9 | 95.9 |
+| V_WL (vwl_loop) | 76.8 | 77.6 | 75.2 | 76.4 | 78.1 |
+| V_BL (vbl_loop) | 90.8 | 86.7 | 102.9 | 87.0 | 92.9 |
+| VRD (vrd_loop) | 86.3 | 76.2 | 123.0 | 79.9 | 122.2 |
+| VBP diode replica (vbp_loop) | 92.0 | 92.7 | 93.0 | 92.3 | 96.6 |
 
 The bias reference of vbl_gen starts from a dead supply with the enable high
 (bias_start bench, 1 us and 1 ms ramps) at every corner: its current is at
 90% of its final value before the ramp ends, and settles at 1.6 to 2.8 uA.
+That bench was run before the ota bias was cut and not since; the reference
+itself did not change.
 
-With CEN low, vbl_gen, vwl_gen and sense_bias draw 462 uA at tt and 1.2 V
-(103, 48 and 311 uA; operating point of the schematic with the enable high)
-against 372 uA before the rail work. The rise comes from the class-AB otas,
-so the idle current of the macro bench will rise by about 0.09 mA. The macro
-bench was not run on these netlists.
+With CEN low, vbl_gen, vwl_gen and sense_bias draw 370 uA at tt and 1.2 V
+(58, 16 and 297 uA), against 462 uA with the first fast wake and 372 uA on
+main before it. These are operating points of the schematic with the enable
+held high and the loads of the wake bench, a hand-run copy of that deck
+with main's and this branch's generator netlists. The otas now take a
+quarter of their bias as the standing current of the output diodes, the
+V_BL ota half and the V_WL ota a quarter of its former bias, and the read
+level amplifier half of its tail.
 
 The rails bench (back-to-back accesses, V_WL droop and V_BL rise) ran over 30
 CPU-minutes and stays out of the sign-off configuration, so the in-cycle
