@@ -67,18 +67,20 @@ is not built yet, the item stands in signoff/pending.
         cells, so standby counts their leakage twice               11.1 uA against the 14.6 uA counted twice        block's share
    F4   CI writes and reads row 15 only                  serious   Pattern row split by the lock: macro bench on    macro bench; column_pattern bench not built yet
                                                                    the critical row, column_pattern on all 16 words (pending)
-   F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; rails inside their band 20  wake row (pending); macro bench with no pause
-        paused its clock, so the wake was never                    ns after the wake edge (in work)
-        exercised
+   F5   Generators wake in 2 to 4 us and the macro bench serious   Clock pause removed; charge-shared rails, kicks  wake bench at every corner (wake row, pending);
+        paused its clock, so the wake was never                    and held standby levels; 16 to 70 ns over the    macro bench with no pause
+        exercised                                                  corners after the ota bias was cut for the
+                                                                   CEN-low current
    F6   Power detector trips on one NMOS threshold,      serious   Trip on the hv against lv NMOS threshold         por bench at every corner, 1 us and 1 ms ramps
         released at 1.08 V at ss                                   difference; 0.708 to 0.903 V on the schematic    (por_release and five por rows met)
    F7   Kit-cell logic leaks 3.5 uA at ff, 105 C, 1.32 V serious   None yet: the logic is to be powered down in     standby bench (4.0 uA of logic, standby pending)
         with the clock running                                     standby with an always-on reset and isolation
    F8   sense_bias holds two loops with no loop bench    minor     VBP loop replaced by the diode replica MP5D;     vbp_loop and vrd_loop at every corner
                                                                    loop benches on MP5D and on the VRD rail         (vbp_phase_margin, vrd_phase_margin)
-   F9   In standby VPC and the bitlines float and drift  serious   VPC held at VDD in standby (in work); the        standby bench prints vpc_v, vssa_v and
-        (0.55 V at 1.6 us at ff) with VSSA at 0.31 V               retention level is the standby lever             drift_pct; macro bench reads back after a 1 us
-                                                                                                                    standby
+   F9   In standby VPC and the bitlines float and drift  serious   VPC two PMOS diode drops below VDD in standby:   standby bench prints vpc_v, vssa_v, drift_pct
+        (0.55 V at 1.6 us at ff) with VSSA at 0.31 V               0.59 V over VSSA at 0.30 V at ff, and every      and retention_errors over every cell; the run at
+                                                                   cell holds; 11.6 uA at ff against 10.6 uA with   ss, -40 C stops on its time step; macro bench
+                                                                   VPC floating, the rest from the V_BL clamp       reads back after a 1 us standby
    F10  Alternating reads and writes draw 1.47 mW at tt  serious   Charges kept printed while the corners close     macro bench prints write_pc, read_pc and
         before the logic                                                                                            idle_ma; power row (model, pending)
    F11  The write that the static margin calls safe      serious   None yet: write overdrive to be sized for the    column bench prints flip_ratio at every corner

@@ -266,11 +266,21 @@ minimum length, and both wake capacitors are trimmed for the landing at tt.
 **Bitlines held at VDD in standby.** To make the cells' retention supply a
 defined one, VPC was pulled to VDD in standby, and through the csa every
 bitline with it. The cells then leak across 1.32 V minus VSSA at ff and
-105 C, and the standby bench rose from 10.6 to 16.2 uA. VPC is now held two
-PMOS diode drops below VDD in standby. One drop (0.5 um x 2 um) put VPC at
-0.79 V and the bench at 12.3 uA; two drops of 1 um x 1 um put it at 0.61 V
-and gave 12.0 uA, against 0.54 V and 10.6 uA with VPC floating on main
-(`signoff sim ... standby --corner ff`, schematic).
+105 C, and the standby bench rose from 10.6 to 16.2 uA. VPC is now held by a
+stack of two PMOS diodes below VDD in standby. One diode (0.5 um x 2 um) put
+VPC at 0.79 V and the bench at 12.3 uA, two of 1 um x 1 um at 0.61 V and
+12.0 uA, two of 0.5 um x 2 um at 0.59 V and 11.6 uA, against 0.54 V and
+10.6 uA with VPC floating on main (`signoff sim ... standby --corner ff`,
+schematic). With the last pair every cell holds at ff, 105 C and 1.32 V,
+split by at least 98% of its 0.29 V supply. The rest of the excess comes
+from vbl_gen, which now clamps V_BL at VDD for the charge-shared wake: 1.77
+uA in standby at ff against about 0.4 uA for both generators before
+(operating point of the wake bench in standby). Of it the write replica
+footer of vwl_gen takes 0.41 uA, the share switch 0.48 uA and the ota sink
+0.23 uA, so the earlier note that the PMOS share switch leaks under a
+nanoampere does not hold at ff. A stacked pair of twice the width in place
+of the share switch cut vbl_gen's standby current only from 1.66 to 1.57 uA
+at ff and was taken out again.
 
 **Mirror across finger widths.** Halving MNI and MPDI in sense_bias, to halve
 the 149 uA of the I0 reference, moved VBI from 0.35 to 0.52 V at tt rather
@@ -282,13 +292,16 @@ the column source, and the idle current was taken out of the otas instead.
 
 **Idle current of the class-AB otas.** With CEN low at tt, vbl_gen, vwl_gen
 and sense_bias drew 462 uA against 372 uA on main (operating point with the
-enable held high, the loads of the wake bench). The two otas alone took 87
-and 48 uA, of which 28 and 20 uA were the standing current of the output
-mirrors. Their bias, the standing current of the output diodes and the
-output mirror ratio were cut, and the read level amplifier's tail halved,
-which brings the three blocks to 370 uA. The cost is the ota's largest
-output current: at ff the V_BL ota can no longer source the write replicas,
-V_BL settles 65 mV low, and the wake takes 193 ns there.
+enable held high and the loads of the wake bench). The two otas alone took
+87 and 48 uA, of which 28 and 20 uA were the standing current of the output
+mirrors. A first cut halved both ota biases and the output mirror ratio
+(370 uA), but then the V_BL ota could no longer source the write replicas
+at ff: V_BL settled 65 mV low and the wake took 193 ns there. The output
+ratio is back at sixteen, the standing current of the output diodes is a
+quarter of the ota bias, the V_BL ota has half and the V_WL ota a quarter of
+its former bias, and the read level amplifier half of its tail. The three
+blocks draw 370 uA at tt. The wake bench then settles in 16 to 70 ns over the
+corners (README, wake and rail loops), against 16 to 48 ns before.
 
 1.4 Benches and tools
 ---------------------

@@ -49,14 +49,14 @@ C`, marked sim). The table of the latest whole run lands in
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
 | sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 16.2 uA | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.6 uA | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 74.5 deg | ff | sim vwl_loop | met |
 | vbl_phase_margin | at least 60 deg | 87.7 deg | sf | sim vbl_loop | met |
 | vrd_phase_margin (project row) | at least 60 deg | 71.2 deg | ss | sim vrd_loop | met |
 | vbp_phase_margin (project row) | at least 60 deg | 92.4 deg | tt | sim vbp_loop | met |
 | bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | sim bias_start | met |
-| wake | at most 20 ns | 48.1 ns (16.3 to 19.9 ns at tt, ss and sf) | ff | sim wake | open, see section 2.4 |
+| wake | at most 20 ns | 70.1 ns (16.3 ns at ss, 24.4 to 44.2 ns elsewhere) | ff | sim wake | open, see section 2.4 |
 | por_release | 0.6 to 1.0 V | 0.708 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | sim por | met |
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
@@ -83,6 +83,17 @@ read-back). The same run gives a write cycle 29.8 pC, a read cycle 23.3 pC and
 0.42 mA of static current with CEN low. The run at ff and 1.08 V no longer
 stops on a d_cosim time reversal (doc/failures.rst).
 
+With the fast wake (single run of `signoff sim ... macro --corner tt` on the
+schematic of commit c4b7fc9) the bench at tt gives 48 bit errors, 0.401 mA
+of current with CEN low in the quiet tail of a read cycle, a read cycle of
+34.3 pC and a write cycle of 18.3 pC, 28.7 mV of V_WL droop and 39.2 mV of
+V_BL rise, and V_WL is back at 0.319 V at the end of the read-back after the
+second wake. Main at commit d2de82f in the same bench gives 56 bit errors,
+0.361 mA, 28.0 pC and 34.7 pC, 38.0 mV and 144 mV, and V_WL at 0.074 V at
+the end, still waking. The idle figure is taken 15 ns after a read, while
+the rails restore, so it is not the static current alone; the static
+current of the generators and the sense bias is compared in section 2.4.
+
 ### 2.2 Standby
 
 The standby bench holds all 256 cells, the logic as kit-cell transistors and
@@ -104,16 +115,19 @@ current averaged from 1.4 to 1.6 us) with the plan's split.
 The footer lifts VSSA to 0.31 V while the bitlines float to 0.55 V, and the
 current still drifts by 1.8% over the last 0.2 us.
 
-The rail and sense bias work raised the figure to 16.2 uA (single run of the
-standby bench at ff, 105 C and 1.32 V on the schematic; the same bench on the
-netlists before that work gave 10.6 uA). Most of the rise is cell leakage:
-VPC now holds the bitlines at VDD in standby, so every cell keeps its state
-with VSSA at 0.38 V, where before the bitlines drifted down to 0.55 V. With
-that hold removed, in a scratch copy, the bench gave 12.3 uA with the bitlines
-at 0.61 V. The other 1.7 uA comes from the generators: the V_BL share switch,
-the ota sink of vbl_gen and the write replica footers leak from the clamped
-V_BL rail (1.7 uA for vbl_gen and 0.2 uA for vwl_gen in the wake bench at ff,
-against 0.4 uA for both before).
+The fast wake first raised the figure to 16.2 uA, because VPC held every
+bitline at VDD in standby. VPC now sits two PMOS diode drops below VDD in
+standby, and the bench gives 11.6 uA with VPC and the bitlines at 0.59 V and
+VSSA at 0.30 V (single run of the standby bench at ff, 105 C and 1.32 V on
+the schematic of commit c4b7fc9; main at commit a8b7274 gave 10.6 uA in the
+same bench, with the bitlines floating to 0.54 V). The bench now also checks
+every cell and the reference row: each must keep its state from 0.6 us to
+the end and split its nodes by at least half of its own supply. At ff every
+cell holds, the smallest split being 98% of the 0.29 V across it. The run at
+ss, -40 C and 1.08 V stops with a time step too small at 213 ns, so
+retention at the cold end is not shown. Most of the remaining excess over
+main comes from vbl_gen, which clamps V_BL at VDD in standby for its
+charge-shared wake and draws 1.8 uA there at ff.
 
 ### 2.3 Sense column layout
 
