@@ -79,7 +79,7 @@ is not built yet, the item stands in signoff/pending.
                                                                    loop benches on MP5D and on the VRD rail         (vbp_phase_margin, vrd_phase_margin)
    F9   In standby VPC and the bitlines float and drift  serious   VPC two PMOS diode drops below VDD in standby:   standby bench prints vpc_v, vssa_v, drift_pct
         (0.55 V at 1.6 us at ff) with VSSA at 0.31 V               0.59 V over VSSA at 0.30 V at ff, and every      and retention_errors over every cell; the run at
-                                                                   cell holds; 11.6 uA at ff against 10.6 uA with   ss, -40 C stops on its time step; macro bench
+                                                                   cell holds; 11.8 uA at ff against 10.6 uA with   ss, -40 C stops on its time step; macro bench
                                                                    VPC floating, the rest from the V_BL clamp       reads back after a 1 us standby
    F10  Alternating reads and writes draw 1.47 mW at tt  serious   Charges kept printed while the corners close     macro bench prints write_pc, read_pc and
         before the logic                                                                                            idle_ma; power row (model, pending)

@@ -269,8 +269,9 @@ bitline with it. The cells then leak across 1.32 V minus VSSA at ff and
 105 C, and the standby bench rose from 10.6 to 16.2 uA. VPC is now held by a
 stack of two PMOS diodes below VDD in standby. One diode (0.5 um x 2 um) put
 VPC at 0.79 V and the bench at 12.3 uA, two of 1 um x 1 um at 0.61 V and
-12.0 uA, two of 0.5 um x 2 um at 0.59 V and 11.6 uA, against 0.54 V and
-10.6 uA with VPC floating on main (`signoff sim ... standby --corner ff`,
+12.0 uA, two of 0.5 um x 2 um at 0.59 V and 11.6 uA (11.8 uA once the
+share switch below was single again), against 0.54 V and 10.6 uA with VPC
+floating on main (`signoff sim ... standby --corner ff`,
 schematic). With the last pair every cell holds at ff, 105 C and 1.32 V,
 split by at least 98% of its 0.29 V supply. The rest of the excess comes
 from vbl_gen, which now clamps V_BL at VDD for the charge-shared wake: 1.77

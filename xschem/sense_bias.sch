@@ -204,7 +204,7 @@ C {lab_pin.sym} 1220 2070 0 1 {name=l321 lab=VPM}
 C {lab_pin.sym} 1220 2130 0 1 {name=l322 lab=VPC}
 C {lab_pin.sym} 1180 2100 0 0 {name=l323 lab=VPC}
 C {lab_pin.sym} 1220 2100 0 1 {name=l324 lab=VDD}
-T {bitline retention level, two PMOS drops below VDD; at ff and 105 C it lies just under the level where the cells and the bitline switches leak alike, so it costs no current there} 1290 2030 0 0 0.2 0.2 {}
+T {bitline retention level, two weak PMOS diodes below VDD: 0.59 V at ff and 105 C, a little above the 0.54 V at which the bitlines float there} 1290 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNBF l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l301 lab=BDS}
 C {lab_pin.sym} 420 930 0 1 {name=l302 lab=VSS}

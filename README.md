@@ -49,7 +49,7 @@ C`, marked sim). The table of the latest whole run lands in
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
 | sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.6 uA | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.8 uA | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 74.5 deg | ff | sim vwl_loop | met |
 | vbl_phase_margin | at least 60 deg | 87.7 deg | sf | sim vbl_loop | met |
@@ -117,9 +117,9 @@ current still drifts by 1.8% over the last 0.2 us.
 
 The fast wake first raised the figure to 16.2 uA, because VPC held every
 bitline at VDD in standby. VPC now sits two PMOS diode drops below VDD in
-standby, and the bench gives 11.6 uA with VPC and the bitlines at 0.59 V and
+standby, and the bench gives 11.8 uA with VPC and the bitlines at 0.59 V and
 VSSA at 0.30 V (single run of the standby bench at ff, 105 C and 1.32 V on
-the schematic of commit c4b7fc9; main at commit a8b7274 gave 10.6 uA in the
+the schematic of this commit; main at commit a8b7274 gave 10.6 uA in the
 same bench, with the bitlines floating to 0.54 V). The bench now also checks
 every cell and the reference row: each must keep its state from 0.6 us to
 the end and split its nodes by at least half of its own supply. At ff every
