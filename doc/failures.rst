@@ -257,6 +257,96 @@ faster bitline together, or a cell with less gate area on its nodes, traded
 against stability and standby. None of the three is landed, and write_flip
 stays open with no flip at ss.
 
+**Share switch leaking from the clamped rail.** The charge-shared wake of
+vbl_gen holds V_BL at VDD and its wake capacitor at VSS in standby, joined by
+a transmission gate of 60 um devices. At ff, 105 C and 1.32 V the NMOS half
+leaked 6.9 uA across the full supply, and vbl_gen drew 8.0 uA in standby (wake
+bench). The NMOS half is gone. The PMOS alone passes the 0.65 VDD level with
+its gate at VSS, and leaks under a nanoampere.
+
+**Longer channels leaked more.** The replica footers of vwl_gen were lengthened
+from 0.13 to 0.5 um to cut their standby leakage, and it rose from 0.4 to 3 uA
+each at ff, 105 C and 1.32 V. The lv devices of the kit have halo implants, so
+the threshold falls with length and the minimum length leaks least. The
+footers are back at 0.13 um, and the share switch of vwl_gen is a stacked pair
+of 0.13 um devices.
+
+**Read level rail collapsing at wake.** With the output device of the VRD loop
+held off in standby (A2 at VDD), VRD fell from VDD to 0.2 V within 30 ns of
+the wake edge at tt. The vwl_gen read replicas draw about 33 uA from a rail
+with no decoupling, while the 4.5 uA tail of the amplifier had to slew the
+gate of the 40 um output device, and the bias line IBR took 60 ns to rise.
+V_WL followed, and settled 65 ns after the edge. A2 is now held at VSS in
+standby, so the output device keeps VRD at VDD until the loop takes over.
+The tail is four times larger, and a kick capacitor from EN lifts IBR at the
+edge.
+
+**Amplifier pair shorting the standby holds.** With A2 held at VSS and A1 at
+VDD in standby, the unbiased followers left both inputs of the pair near
+1 V, and the pair conducted 120 uA from A1 to A2. The mirror is now cut from
+VDD by a head switch in standby, and A1 is left to follow the pair.
+
+**Wake kicks shunted by the standby holds.** CKN in vbl_gen and CKI in the
+ota were driven from EN, whose edge comes before ENB lets go of BIASN and
+IBIAS. The kicks were lost, the start-up branch pulled BIASP 110 mV below its
+level, and the bias currents stayed 30% high for 50 ns, so the ota offsets
+drifted and V_BL crept by 10 mV after the share. Both kicks are now driven
+from a late enable, an inverter on ENB.
+
+**VBP behind a large capacitor.** The VBP diode replica is decoupled by 2.4 pF
+and discharged by a quarter of I0, so VBP took 110 to 150 ns to settle, and
+the current that MP5D drew from VRD meanwhile moved VRD and V_WL. The
+decoupling capacitor now sits between VBP and ENB, and VBP is held at VDD in
+standby, so the wake edge couples VBP to just under its level and MP5D brings
+it up. VBP settles in 20 ns at tt. At ff it follows the slow settling of VRD.
+
+**Charge-share landing moved by the ota.** A share switch that takes several
+nanoseconds lets the ota drive the rail during the share. V_WL landed 17 mV
+high and V_BL 12 mV low at tt, and the loops (10 and 4 MHz) then took tens
+of nanoseconds to remove the error. The share switches are wider and of
+minimum length, and both wake capacitors are trimmed for the landing at tt.
+
+**Bitlines held at VDD in standby.** To make the cells' retention supply a
+defined one, VPC was pulled to VDD in standby, and through the csa every
+bitline with it. The cells then leak across 1.32 V minus VSSA at ff and
+105 C, and the standby bench rose from 10.6 to 16.2 uA. VPC is now held by a
+stack of two PMOS diodes below VDD in standby. One diode (0.5 um x 2 um) put
+VPC at 0.79 V and the bench at 12.3 uA, two of 1 um x 1 um at 0.61 V and
+12.0 uA, two of 0.5 um x 2 um at 0.59 V and 11.6 uA (11.8 uA once the
+share switch below was single again), against 0.54 V and 10.6 uA with VPC
+floating on main (`signoff sim ... standby --corner ff`,
+schematic). With the last pair every cell holds at ff, 105 C and 1.32 V,
+split by at least 98% of its 0.29 V supply. The rest of the excess comes
+from vbl_gen, which now clamps V_BL at VDD for the charge-shared wake: 1.77
+uA in standby at ff against about 0.4 uA for both generators before
+(operating point of the wake bench in standby). Of it the write replica
+footer of vwl_gen takes 0.41 uA, the share switch 0.48 uA and the ota sink
+0.23 uA, so the earlier note that the PMOS share switch leaks under a
+nanoampere does not hold at ff. A stacked pair of twice the width in place
+of the share switch cut vbl_gen's standby current only from 1.66 to 1.57 uA
+at ff and was taken out again.
+
+**Mirror across finger widths.** Halving MNI and MPDI in sense_bias, to halve
+the 149 uA of the I0 reference, moved VBI from 0.35 to 0.52 V at tt rather
+than leaving it in place. In the kit's lv PMOS model a single 32 um finger
+at 1 um length needs about 0.14 V less gate drive than a 16 um finger at the
+same current density (operating points of single diodes at tt), so a mirror
+between unlike finger widths is not a ratio of widths. MPDI stays a copy of
+the column source, and the idle current was taken out of the otas instead.
+
+**Idle current of the class-AB otas.** With CEN low at tt, vbl_gen, vwl_gen
+and sense_bias drew 462 uA against 372 uA on main (operating point with the
+enable held high and the loads of the wake bench). The two otas alone took
+87 and 48 uA, of which 28 and 20 uA were the standing current of the output
+mirrors. A first cut halved both ota biases and the output mirror ratio
+(370 uA), but then the V_BL ota could no longer source the write replicas
+at ff: V_BL settled 65 mV low and the wake took 193 ns there. The output
+ratio is back at sixteen, the standing current of the output diodes is a
+quarter of the ota bias, the V_BL ota has half and the V_WL ota a quarter of
+its former bias, and the read level amplifier half of its tail. The three
+blocks draw 370 uA at tt. The wake bench then settles in 16 to 70 ns over the
+corners (README, wake and rail loops), against 16 to 48 ns before.
+
 1.4 Benches and tools
 ---------------------
 
@@ -317,6 +407,21 @@ schematic) spent 16,668 time points and 1,603 s with the project's reltol of
 1e-4, and 7,743 points and 753 s with 1e-3, for 48 bit errors in both and
 rail figures and charges within 0.5%. The macro bench now sets reltol to 1e-3
 for itself; every other bench keeps 1e-4.
+
+**Loop benches on copied loads.** The vwl_loop and vbl_loop benches loaded a
+bare ota with capacitors typed into the deck, which no longer matched the
+generators after the rail work (130 um against 112 um on V_WL, no wake
+capacitor behind the share switch, no compensated divider and the wrong bias
+on V_BL). Both benches now open the loop inside the real generator, in copies
+of its netlist with the ota input brought out (build/netlist/*_open.spice,
+made by the Makefile). On the copied load the V_WL loop gave 57 degrees at tt.
+
+**No operating point at ss.** KLU found no operating point of vbl_loop at ss,
+and the bench stopped with the loop break 0.49 V open. The deck now selects
+the sparse solver. The wake bench with whole columns as load did not converge
+in standby at ss either, and its transient operating point ran for 16 minutes.
+The wake bench now loads the bias lines with the csa and the rail with the
+write drivers, and leaves out the cells, which load none of the timed rails.
 
 1.5 Sense column layout
 -----------------------

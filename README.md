@@ -49,12 +49,15 @@ C`, marked sim). The table of the latest whole run lands in
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
 | sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.1 uA | ff, 105 C, 1.32 V | CI 4063cab | open, see section 2.2 |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.8 uA | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
-| vwl_phase_margin | at least 60 deg | 67.6 deg | ff | CI | met |
-| vbl_phase_margin | at least 60 deg | 102.3 deg | ss | CI | met |
+| vwl_phase_margin | at least 60 deg | 74.5 deg | ff | sim vwl_loop | met |
+| vbl_phase_margin | at least 60 deg | 87.7 deg | sf | sim vbl_loop | met |
+| vrd_phase_margin (project row) | at least 60 deg | 71.2 deg | ss | sim vrd_loop | met |
+| vbp_phase_margin (project row) | at least 60 deg | 92.4 deg | tt | sim vbp_loop | met |
+| bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | sim bias_start | met |
+| wake | at most 20 ns | 70.1 ns (16.3 ns at ss, 24.4 to 44.2 ns elsewhere) | ff | sim wake | open, see section 2.4 |
 | por_release | 0.6 to 1.0 V | 0.708 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | sim por | met |
-| wake | at most 20 ns | 2 to 4 us on main; 48.1 ns on branch wip-wake | ff | sim wake (branch) | open |
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
 | read_typical (project row) | 0 read errors | 0 | tt | CI | met |
@@ -80,6 +83,17 @@ read-back). The same run gives a write cycle 29.8 pC, a read cycle 23.3 pC and
 0.42 mA of static current with CEN low. The run at ff and 1.08 V no longer
 stops on a d_cosim time reversal (doc/failures.rst).
 
+With the fast wake (single run of `signoff sim ... macro --corner tt` on the
+schematic of commit c4b7fc9) the bench at tt gives 48 bit errors, 0.401 mA
+of current with CEN low in the quiet tail of a read cycle, a read cycle of
+34.3 pC and a write cycle of 18.3 pC, 28.7 mV of V_WL droop and 39.2 mV of
+V_BL rise, and V_WL is back at 0.319 V at the end of the read-back after the
+second wake. Main at commit d2de82f in the same bench gives 56 bit errors,
+0.361 mA, 28.0 pC and 34.7 pC, 38.0 mV and 144 mV, and V_WL at 0.074 V at
+the end, still waking. The idle figure is taken 15 ns after a read, while
+the rails restore, so it is not the static current alone; the static
+current of the generators and the sense bias is compared in section 2.4.
+
 ### 2.2 Standby
 
 The standby bench holds all 256 cells, the logic as kit-cell transistors and
@@ -100,6 +114,20 @@ current averaged from 1.4 to 1.6 us) with the plan's split.
 
 The footer lifts VSSA to 0.31 V while the bitlines float to 0.55 V, and the
 current still drifts by 1.8% over the last 0.2 us.
+
+The fast wake first raised the figure to 16.2 uA, because VPC held every
+bitline at VDD in standby. VPC now sits two PMOS diode drops below VDD in
+standby, and the bench gives 11.8 uA with VPC and the bitlines at 0.59 V and
+VSSA at 0.30 V (single run of the standby bench at ff, 105 C and 1.32 V on
+the schematic of this commit; main at commit a8b7274 gave 10.6 uA in the
+same bench, with the bitlines floating to 0.54 V). The bench now also checks
+every cell and the reference row: each must keep its state from 0.6 us to
+the end and split its nodes by at least half of its own supply. At ff every
+cell holds, the smallest split being 98% of the 0.29 V across it. The run at
+ss, -40 C and 1.08 V stops with a time step too small at 213 ns, so
+retention at the cold end is not shown. Most of the remaining excess over
+main comes from vbl_gen, which clamps V_BL at VDD in standby for its
+charge-shared wake and draws 1.8 uA there at ff.
 
 ### 2.3 Sense column layout
 
@@ -148,6 +176,68 @@ passes DRC, LVS and extraction and catches its planted layout fault, but its
 own read row fails (2, 4 and 1 read errors at tt, ss and ff), because its deck
 drives the bias rails, V_WL and the read timing from fixed sources; that row
 is pending.
+
+### 2.4 Wake and rail loops
+
+V_WL and V_BL wake by charge sharing. In standby V_BL is clamped at VDD and
+V_WL held at VSS, each beside a wake capacitor held at the other rail, and the
+enable joins them so that each rail lands near its level within a few
+nanoseconds. The bias reference, the ota biases, IBR, A2 and VBP are kicked
+or held near their operating levels so that the loops take over at once. The
+wake bench starts from the standby operating point, samples CEN low with a
+kit register at 40 ns and times each node to 10 mV of its level at 1 us. The
+table gives the settling times in ns from the clock edge, from single runs
+of `signoff sim signoff/moclatch.toml wake --corner C` on the schematic
+netlists of the commit that brings this section.
+
+| Corner | settle_ns (row) | V_WL | V_BL | VRD | VBP | VPC | VBI |
+|---|---|---|---|---|---|---|---|
+| tt | 24.4 | 8.4 | 24.4 | 8.6 | 29.3 | 69 | 49 |
+| ss | 16.3 | 16.3 | 8.8 | 9.6 | 118 | 97 | 92 |
+| sf | 24.6 | 24.6 | 3.8 | 8.8 | 91 | 86 | 75 |
+| fs | 44.2 | 44.2 | 31.8 | 43.4 | 92 | 112 | 100 |
+| ff | 70.1 | 70.1 | 50.2 | 21.6 | 152 | 132 | 130 |
+
+The row holds at ss only. Both otas now run at a lower bias, so that the
+current with CEN low is no higher than it was before the fast wake (below).
+The charge share lands V_BL at about 0.646 VDD, while the loop holds it at
+0.638 VDD at tt, 0.649 at ss and 0.614 at ff (from the systematic offset of
+the class-AB ota), and the slower ota removes that landing error in tens of
+nanoseconds. At ff the error is about 40 mV, and V_WL, whose write replicas
+hang on V_BL, follows it. These causes are read from the final levels and
+settling times of the runs above; the waveforms were not examined. With a
+wake capacitor 1.4% larger V_BL settled in 3.6 ns at tt but in 48 ns at ss,
+so one trim of the landing cannot serve every corner at this bias.
+
+Each loop is opened at its amplifier input inside the real block, with its
+real loads. The phase margins below, in degrees, come from single runs of
+the loop benches on the schematic of the same commit.
+
+| Loop | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| V_WL (vwl_loop) | 76.8 | 77.6 | 75.2 | 76.4 | 78.1 |
+| V_BL (vbl_loop) | 90.8 | 86.7 | 102.9 | 87.0 | 92.9 |
+| VRD (vrd_loop) | 86.3 | 76.2 | 123.0 | 79.9 | 122.2 |
+| VBP diode replica (vbp_loop) | 92.0 | 92.7 | 93.0 | 92.3 | 96.6 |
+
+The bias reference of vbl_gen starts from a dead supply with the enable high
+(bias_start bench, 1 us and 1 ms ramps) at every corner: its current is at
+90% of its final value before the ramp ends, and settles at 1.6 to 2.8 uA.
+That bench was run before the ota bias was cut and not since; the reference
+itself did not change.
+
+With CEN low, vbl_gen, vwl_gen and sense_bias draw 370 uA at tt and 1.2 V
+(58, 16 and 297 uA), against 462 uA with the first fast wake and 372 uA on
+main before it. These are operating points of the schematic with the enable
+held high and the loads of the wake bench, a hand-run copy of that deck
+with main's and this branch's generator netlists. The otas now take a
+quarter of their bias as the standing current of the output diodes, the
+V_BL ota half and the V_WL ota a quarter of its former bias, and the read
+level amplifier half of its tail.
+
+The rails bench (back-to-back accesses, V_WL droop and V_BL rise) ran over 30
+CPU-minutes and stays out of the sign-off configuration, so the in-cycle
+restore of both rails is not shown.
 
 ## 3 Use
 
