@@ -137,12 +137,12 @@ C {lab_pin.sym} 1040 1370 0 1 {name=l93 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 1000 1400 0 0 {name=l94 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 1040 1430 0 1 {name=l95 sig_type=std_logic lab=RSW}
 C {lab_pin.sym} 1040 1400 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {V_WL reference at 38% of the way from the write trip to the read trip, where the cell, which flips on both inverters, has equal read and write stability} 0 1560 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 60 1760 0 0 {name=RMIDR w=0.5e-6 l=620e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {V_WL reference at 44% of the way from the write trip to the read trip, where read and write stability are about equal at ss and the write flips faster} 0 1560 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 60 1760 0 0 {name=RMIDR w=0.5e-6 l=560e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1730 0 0 {name=l97 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 60 1790 0 0 {name=l98 sig_type=std_logic lab=MID}
 T {3 MOhm in all, so the weak write replica is loaded by under 60 nA} 130 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 380 1760 0 0 {name=RMIDW w=0.5e-6 l=380e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 380 1760 0 0 {name=RMIDW w=0.5e-6 l=440e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 1730 0 0 {name=l99 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 380 1790 0 0 {name=l100 sig_type=std_logic lab=WRITETRIP}
 C {sg13g2_pr/cap_cmim.sym} 700 1760 0 0 {name=CMIDR model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
