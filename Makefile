@@ -90,6 +90,35 @@ standby-shares: all
 	{ cat signoff/moclatch.toml; printf '\n[[bench]]\nname = "standby_shares"\ndeck = "benches/standby_shares.sp"\n'; } > $(BUILD)/shares/moclatch.toml
 	signoff sim $(BUILD)/shares/moclatch.toml standby_shares --corner ff
 
+# A wake from a long standby with both start flops of pulse_timer forced to
+# 1, at tt: every cell in transistors and every Q must come through the wake
+# cycle unchanged. About one third of the macro bench, so a record run.
+.PHONY: macro-wake
+macro-wake: all $(BUILD)/bench/macro_wake.inc
+	@mkdir -p $(BUILD)/wake
+	{ cat signoff/moclatch.toml; printf '%s\n' '' '[[bench]]' 'name = "macro_wake"' 'deck = "benches/macro_wake.sp"' \
+	  '' '[[spec]]' 'name = "wake_flips"' 'about = "cells changed by the wake cycle"' 'figure = "macro_wake.cell_flips"' \
+	  'max = 0' 'corners = ["tt"]' 'reason = "record run outside CI"' \
+	  '' '[[spec]]' 'name = "wake_q_changes"' 'about = "Q bits changed by the wake cycle"' 'figure = "macro_wake.q_changes"' \
+	  'max = 0' 'corners = ["tt"]' 'reason = "record run outside CI"' \
+	  '' '[[spec]]' 'name = "wake_clamped"' 'about = "highest clamped net in the wake cycle"' 'figure = "macro_wake.held_v"' \
+	  'max = 0.1' 'unit = "V"' 'corners = ["tt"]' 'reason = "record run outside CI"'; } > $(BUILD)/wake/moclatch.toml
+	signoff validate $(BUILD)/wake/moclatch.toml
+	signoff sim $(BUILD)/wake/moclatch.toml macro_wake --corner tt --at vdd=1.2
+
+# The same case on a copy whose clamps never close (a planted test bug)
+.PHONY: macro-wake-fault
+macro-wake-fault:
+	rm -rf $(BUILD)/wake_fault
+	@mkdir -p $(BUILD)/wake_fault
+	rsync -a --exclude build --exclude .git ./ $(BUILD)/wake_fault/
+	cd $(BUILD)/wake_fault && patch -p1 < tests/faults/isolation_open.patch
+	$(MAKE) -C $(BUILD)/wake_fault macro-wake
+
+$(BUILD)/bench/macro_wake.inc: benches/macro_pattern.tcl Makefile
+	@mkdir -p $(@D)
+	$(TCLSH) $< -wake $@ 15
+
 .PHONY: macro-full
 macro-full:
 	rm -f $(BENCH_INC)

@@ -4,8 +4,13 @@
 # ==============================================================================
 
 proc usage {} {
-    puts stderr "usage: macro_pattern.tcl OUTPUT.inc ?ROW ...?"
+    puts stderr "usage: macro_pattern.tcl ?-wake? OUTPUT.inc ?ROW ...?"
     exit 2
+}
+set wake_case 0
+if {[lindex $argv 0] eq "-wake"} {
+    set wake_case 1
+    set argv [lrange $argv 1 end]
 }
 if {[llength $argv] < 1} usage
 set output [lindex $argv 0]
@@ -29,8 +34,9 @@ set first   0.8e-6
 set strobe  1.0e-9
 
 # Standby between the pattern and the read-back, with the clock running: long
-# enough for VSSA and the bitlines to settle at their standby levels
-set standby_cycles 50
+# enough for VSSA and the bitlines to settle at their standby levels. The wake
+# case waits twice as long, so the switched logic supply has fallen as well.
+set standby_cycles [expr {$wake_case ? 100 : 50}]
 
 # ------------------------------------------------------------------------------
 # Cycle list: {cen wen row data check}
@@ -46,12 +52,22 @@ proc word {row invert} {
 
 set cycles {}
 lappend cycles {1 1 0 0 none} {1 1 0 0 none} {0 1 0 0 wake}
-foreach invert {0 1} {
+if {$wake_case} {
+    # One write and read of the inverse checkerboard, then the long standby
     foreach row $rows {
-        lappend cycles [list 0 0 $row [word $row $invert] none]
+        lappend cycles [list 0 0 $row [word $row 1] none]
     }
     foreach row $rows {
-        lappend cycles [list 0 1 $row [word $row $invert] read]
+        lappend cycles [list 0 1 $row [word $row 1] read]
+    }
+} else {
+    foreach invert {0 1} {
+        foreach row $rows {
+            lappend cycles [list 0 0 $row [word $row $invert] none]
+        }
+        foreach row $rows {
+            lappend cycles [list 0 1 $row [word $row $invert] read]
+        }
     }
 }
 set standby_index [llength $cycles]
@@ -134,6 +150,56 @@ foreach cycle $cycles time $times {
     }
     incr index
 }
+lappend lines ".param tstop=[format %.6g $stop]"
+lappend lines ".meas tran read_errors_pattern param='[join $terms +]'"
+
+# ------------------------------------------------------------------------------
+# Wake case
+# ------------------------------------------------------------------------------
+# Every cell in transistors is read on its storage node just before the wake
+# edge after the long standby and just before the first access edge after it.
+# Q is compared at the same two times.
+
+if {$wake_case} {
+    set wake_index [lsearch -index 4 -start $standby_index $cycles wake]
+    set wake_time  [lindex $times $wake_index]
+    set before [format %.6g [expr {$wake_time - $strobe}]]
+    set after  [format %.6g [expr {$wake_time + $period - $strobe}]]
+    lappend lines ".param twake=[format %.6g $wake_time]"
+
+    set cells {}
+    for {set column 0} {$column < 15} {incr column} {
+        lappend cells "xdut.xcore.xarray.xcol$column.xc.dn" "xdut.xcore.xarray.xcol$column.xref.dnb"
+    }
+    for {set row 0} {$row < 16} {incr row} {
+        lappend cells "xdut.xcore.xarray.xcol15.xc$row.dn"
+    }
+    lappend cells "xdut.xcore.xarray.xcol15.xref.dnb"
+
+    set flips {}
+    set index 0
+    foreach cell $cells {
+        lappend lines ".meas tran cell${index}_before find v($cell) at=$before"
+        lappend lines ".meas tran cell${index}_after find v($cell) at=$after"
+        lappend flips "((cell${index}_before>vdd/2)!=(cell${index}_after>vdd/2))"
+        incr index
+    }
+    lappend lines ".meas tran cell_flips param='[join $flips +]'"
+
+    set changes {}
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend lines ".meas tran q${bit}_before find v(q$bit) at=$before"
+        lappend lines ".meas tran q${bit}_after find v(q$bit) at=$after"
+        lappend changes "((q${bit}_before>vdd/2)!=(q${bit}_after>vdd/2))"
+    }
+    lappend lines ".meas tran q_changes param='[join $changes +]'"
+
+    set file [open $output w]
+    puts $file [join $lines \n]
+    close $file
+    exit 0
+}
+
 # Windows of the rail and charge measures: the first access, the first
 # standby edge after the pattern, and the first write and read of the inverse
 set access_index [expr {[lsearch -index 4 $cycles wake] + 1}]
@@ -143,12 +209,10 @@ if {[lindex $cycles $write_index 1] != 0 || [lindex $cycles $read_index 4] ne "r
     puts stderr "macro_pattern.tcl: no write or read cycle where the charge is measured"
     exit 2
 }
-lappend lines ".param tstop=[format %.6g $stop]"
 lappend lines ".param taccess=[format %.6g [lindex $times $access_index]]"
 lappend lines ".param tstandby=[format %.6g [lindex $times $standby_index]]"
 lappend lines ".param twrite=[format %.6g [lindex $times $write_index]]"
 lappend lines ".param tread=[format %.6g [lindex $times $read_index]]"
-lappend lines ".meas tran read_errors_pattern param='[join $terms +]'"
 
 set file [open $output w]
 puts $file [join $lines \n]

@@ -5,7 +5,11 @@
 
 .include ../spice/macro.spice
 .include ../spice/column.spice
-.include ../build/logic/moclatch_ctrl.spice
+.include ../spice/ctrl.spice
+.include ../build/logic/ctrl_wake.spice
+.include ../build/logic/ctrl_input.spice
+.include ../build/logic/pulse_timer.spice
+.include ../build/logic/ctrl_buffers.spice
 
 .param vdd=1.32
 

@@ -72,8 +72,9 @@ is not built yet, the item stands in signoff/pending.
         exercised
    F6   Power detector trips on one NMOS threshold,      serious   Trip on the hv against lv NMOS threshold         por bench at every corner, 1 us and 1 ms ramps
         released at 1.08 V at ss                                   difference; 0.708 to 0.903 V on the schematic    (por_release and five por rows met)
-   F7   Kit-cell logic leaks 3.5 uA at ff, 105 C, 1.32 V serious   None yet: the logic is to be powered down in     standby bench (4.0 uA of logic, standby pending)
-        with the clock running                                     standby with an always-on reset and isolation
+   F7   Kit-cell logic leaks 3.5 uA at ff, 105 C, 1.32 V serious   Logic powered down in standby behind a 48 um lv  standby bench at ff, 105 C, 1.32 V: 10.59 uA
+        with the clock running                                     PMOS header (logic_switch); clock gate, CEN      before, 8.24 uA after (standby pending); logic
+                                                                   flops, reset latch and clamps stay on VDD        share not measured
    F8   sense_bias holds two loops with no loop bench    minor     Loop benches for the VBP loop and the VRD rail   loop benches at every corner (not yet in the
                                                                    (in work)                                        configuration)
    F9   In standby VPC and the bitlines float and drift  serious   VPC held at VDD in standby (in work); the        standby bench prints vpc_v, vssa_v and
@@ -88,8 +89,12 @@ is not built yet, the item stands in signoff/pending.
         0.7 to 1.7 mA                                              work)
    G2   References behind the buffers settle in tens to  serious   Fast nodes on the wake path (in work)            wake bench (pending)
         hundreds of ns
-   G3   A logic domain powered down in standby wakes     serious   Comes with the power-down of the logic, not      macro case with the start flops forced to 1, not
-        without reset and can fire a random write                  built yet                                        built yet (pending with standby)
+   G3   A logic domain powered down in standby wakes     serious   Always-on reset latch held while VDDL is off and make macro-wake (start flops forced to 1 after a
+        without reset and can fire a random write                  released while CLK is low in the wake cycle;     2 us standby): 0 cell flips, 0 Q changes,
+                                                                   clamps on VDD on every net into the analog       clamped nets under 3 mV at tt; make
+                                                                   blocks until the first access edge; the V_BL     macro-wake-fault (clamps open): nets at 1.25 V,
+                                                                   divider footer is not built                      24 read errors; the Icarus X test is not built
+                                                                                                                    (logic_reset pending)
    G4   The footer cannot reverse-bias the cell NMOS;    serious   Device table against source level: 0.3 V on VSSA device table (make devices); standby bench
         272 cells leak 13 uA without it                            cuts the off-current threefold only, so the
                                                                    bitline retention level must carry the rest

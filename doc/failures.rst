@@ -322,3 +322,38 @@ schematic estimated. Because write_typical is a met row, the layout key of
 the sense column is not yet in signoff/moclatch.toml, and the macro, read and
 column benches in CI still simulate the schematic with its 12 fF estimate.
 The drawn column is checked in its own configuration.
+
+1.6 Switched logic supply
+-------------------------
+
+**Clamp on an inverted input.** The first isolation clamps were kit nor2b
+cells with the switched net on B_N. In the kit netlist B_N drives an inverter
+of its own on the always-on supply, so a floating net at mid-supply would turn
+on both of its devices. This was found in the kit netlist before any run. The
+clamps are now and2 and nand2 cells with the switched net on an input whose
+NMOS is in series with the one that access holds off, and whose PMOS is in
+parallel with the one that access holds on.
+
+**Reset released at the first access edge.** The reset of the switched
+supply was first planned to end at the first access edge after the wake edge.
+The start flops of pulse_timer take that edge's request, so a reset that ends
+at the same edge races their recovery time and can drop the first access. The
+reset is now ended by a latch while CLK is low in the wake cycle (at least
+8 ns before the first access edge), and only the isolation waits for that
+edge.
+
+**Standby current after the power-down.** With the logic on its switched
+supply the standby bench gives 8.24 uA at ff, 105 C and 1.32 V, against
+10.59 uA with the logic on one supply (``signoff sim signoff/moclatch.toml
+standby --corner ff``, schematic, one run each). The row is still missed,
+mostly by the columns and sense_bias. The share run (``make standby-shares``)
+passed 29.6 CPU-minutes on the switched supply without finishing and was
+stopped, so the logic's own share is not measured.
+
+**Idle current at tt.** The macro bench at tt and 1.2 V gives idle_ma
+0.3591 mA with the switched supply against 0.3580 mA on commit a8b7274, and
+the charges of a write and a read cycle rise by 0.1 pC (``signoff sim
+signoff/moclatch.toml macro --corner tt --at vdd=1.2``, schematic). The
+figure must not rise. Its source was not found: a hand run of the same deck
+with the logic's supply on a zero-volt source stopped with timestep too small
+at 144 ns.

@@ -24,28 +24,34 @@ module moclatch_ctrl (
     output logic        WR_EN
 );
 
-    logic        gated_clk, request, enable, wake_cycle;
+    logic        gated_clk, request, enable, wake_cycle, access;
+    logic        switched_reset_n, sleep;
     logic [15:0] select, write_data;
     logic        read_pulse, equalize_pulse, row_pulse, reference_pulse;
     logic        word_pulse, sense_pulse, stop_pulse, write_pulse;
 
+    // pulse_timer and ctrl_input run from the switched supply. sleep drives
+    // its header switch, which only the transistor netlist holds.
     ctrl_core core (
-        .clk        (CLK),
-        .rst_n      (RST_N),
-        .cen        (CEN),
-        .address    (A),
-        .data       (D),
-        .gated_clk  (gated_clk),
-        .request    (request),
-        .enable     (enable),
-        .wake_cycle (wake_cycle),
-        .select     (select),
-        .write_data (write_data)
+        .clk              (CLK),
+        .rst_n            (RST_N),
+        .cen              (CEN),
+        .address          (A),
+        .data             (D),
+        .gated_clk        (gated_clk),
+        .request          (request),
+        .enable           (enable),
+        .wake_cycle       (wake_cycle),
+        .access           (access),
+        .switched_reset_n (switched_reset_n),
+        .sleep            (sleep),
+        .select           (select),
+        .write_data       (write_data)
     );
 
     pulse_timer timer (
         .gated_clk       (gated_clk),
-        .rst_n           (RST_N),
+        .rst_n           (switched_reset_n),
         .request         (request),
         .wen             (WEN),
         .read_pulse      (read_pulse),
@@ -63,6 +69,7 @@ module moclatch_ctrl (
         .write_data      (write_data),
         .enable          (enable),
         .wake_cycle      (wake_cycle),
+        .access          (access),
         .read_pulse      (read_pulse),
         .equalize_pulse  (equalize_pulse),
         .row_pulse       (row_pulse),

@@ -16,7 +16,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv top output
 
-set tops {moclatch_ctrl ctrl_core pulse_timer ctrl_buffers}
+set tops {moclatch_ctrl ctrl_core ctrl_wake ctrl_input pulse_timer ctrl_buffers}
 if {$top ni $tops} {
     fail "unknown top '$top', expected one of: $tops"
 }
@@ -27,7 +27,7 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
 set rtl     [file normalize [file join [file dirname [info script]] .. rtl]]
 set cells   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
 set liberty [file join $cells lib sg13g2_stdcell_typ_1p20V_25C.lib]
-set sources [lmap name {ctrl_core pulse_timer ctrl_buffers moclatch_ctrl} {
+set sources [lmap name {ctrl_wake ctrl_input ctrl_core pulse_timer ctrl_buffers moclatch_ctrl} {
     file join $rtl $name.sv
 }]
 

@@ -49,7 +49,7 @@ C`, marked sim). The table of the latest whole run lands in
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
 | sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.1 uA | ff, 105 C, 1.32 V | CI 4063cab | open, see section 2.2 |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 8.24 uA, with the logic powered down | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 67.6 deg | ff | CI | met |
 | vbl_phase_margin | at least 60 deg | 102.3 deg | ss | CI | met |
@@ -101,7 +101,101 @@ current averaged from 1.4 to 1.6 us) with the plan's split.
 The footer lifts VSSA to 0.31 V while the bitlines float to 0.55 V, and the
 current still drifts by 1.8% over the last 0.2 us.
 
-### 2.3 Sense column layout
+With the logic powered down in standby (section 2.3) the standby bench gives
+8.24 uA at ff, 105 C and 1.32 V, against 10.59 uA on commit a8b7274 with the
+logic on one supply (`signoff sim signoff/moclatch.toml standby --corner ff`,
+schematic, one run each). The drift over the last 0.2 us is 2.6%, VSSA
+0.31 V and the bitlines 0.54 V in both. The 2.35 uA saved come from the
+logic alone, so with the 4.0 uA of the table its share would be near 1.7 uA,
+but this share was not measured: the run of `make standby-shares` on the
+switched supply passed 29.6 CPU-minutes without finishing and was stopped.
+A scratch operating point of the kit cells at ff, 105 C and 1.32 V (not a
+project bench) puts the always-on part near 0.9 uA: 32 and2 clamps at 10 nA,
+seven inv_4 drivers at 36 nA, three flops at 50 nA, the reset
+latch and clock gate at about 32 nA each, and the header at 1.2 nA/um
+(device table) for 57 nA.
+
+### 2.3 Logic supplies
+
+The logic runs from two supplies. The clock gate, the flops that sample CEN,
+the reset latch of the switched part and the header driver (ctrl_wake) stay on
+VDD, as do the isolation clamps and drivers on every net into the analog
+blocks (ctrl_buffers). The input registers and row decoder (ctrl_input) and
+pulse_timer run from VDDL, which the header switch logic_switch (an lv PMOS of
+48 um by 0.3 um, with 0.6 pF of MIM capacitor from VDDL to VDD) joins to VDD
+from the wake edge to the edge that samples CEN high. Each part is typed out
+of Yosys on its own, and `spice/ctrl.spice` joins them. In the macro bench
+ctrl_wake and ctrl_input run in Icarus under d_cosim, with the switched
+registers held in reset while the header is off.
+
+The table gives the state of the control nets of ctrl_wake through a standby,
+its wake cycle and the first access.
+
+| Net | Standby | Wake cycle | From the first access edge |
+|---|---|---|---|
+| sleep (header gate) | high, VDDL falls | low from the wake edge | low |
+| switched_reset_n | low | high once CLK falls | high |
+| access (clamps pass) | low | low | high |
+| wake_cycle (REFSET preset) | low | high | low |
+| enable (EN) | low | high | high |
+
+The switched reset ends while CLK is low in the wake cycle, at least 8 ns
+before the first access edge, because the start flops of pulse_timer must
+take that edge's request. The clamps hold every net at its standby level until
+the first access edge, so a start flop that wakes as 1 runs its chain behind
+them. Each clamp takes its switched net on the input whose NMOS is in series
+with the one that access holds off (and2 for SEL and WD, nand2 and an inv_4 for
+the seven shared pulses, a21o for RSET), so a floating net draws no current.
+EN and the wake preset come from always-on flops. Q is held by the output
+latch of each vsa, which stays on VDD, and SAE is clamped low.
+
+The wake case of `make macro-wake` is the macro with a standby of 2 us, after
+which both start flops are tied to VDDL from 200 ns before the wake edge to
+6 ns after it. Every cell in transistors (the critical row and column and 16
+reference cells) is compared just before the wake edge and just before the
+first access edge, and so is every Q. The table gives its run at tt, 1.2 V and
+27 C (schematic) and the same case on a copy whose clamps never close
+(`make macro-wake-fault`).
+
+| Figure | Wake case | Clamps never close |
+|---|---|---|
+| cell_flips, of 47 cells | 0 | 0 |
+| q_changes, of 16 bits | 0 | 0 |
+| held_v, highest clamped net in the wake cycle | 2.8 mV | 1.25 V (REF_EN; WR_EN, RW_EN, W_EN, RD_EN and SAE above 1.2 V) |
+| Forced pulses on the switched side (write, sense) | 1.18 V | 1.18 V |
+| VDDL and V_BL at the wake edge | 0.34 V, 0.17 V | 0.34 V, 0.58 V |
+| read_errors, three reads of row 15 | 3 | 24 |
+
+The three read errors of the wake case are the open pattern failure of the
+critical column (section 2.1): bit 15 already reads 1 in the read before the
+standby, while its cell holds 0, and the read-back after the wake gives the
+same word. On the copy whose clamps never close the first write after
+power-up already fails, every bit reads 1 and every cell of row 15 holds DN
+high before the forced wake, so its cell and Q figures show no change there.
+Its clamped nets and read errors show the fault. Why that copy fails from the
+first wake after power-up was not traced (no waveforms were kept).
+
+The table compares the macro bench at tt, 1.2 V and 27 C (schematic, one run
+each of `signoff sim signoff/moclatch.toml macro --corner tt --at vdd=1.2`)
+on commit a8b7274, where the logic has one supply, and with the switched
+supply.
+
+| Figure | One supply | Switched supply |
+|---|---|---|
+| bit_errors | 48 | 48 |
+| reference_errors | 0 | 0 |
+| write_pc (second write cycle) | 24.80 pC | 24.90 pC |
+| read_pc (second read cycle) | 26.96 pC | 27.05 pC |
+| idle_ma (CEN low, after the read) | 0.3580 mA | 0.3591 mA |
+| vwl_droop_mv | 49.6 | 49.6 |
+| vbl_rise_mv | 145.0 | 145.2 |
+| Time points, CPU time | 7,743, 805 s | 7,832, 833 s |
+
+The bit errors are those of the open pattern row. idle_ma rose by 1.1 uA
+(0.3%), which the switched supply must not do, and its source is not yet
+found (doc/failures.rst, idle current at tt).
+
+### 2.4 Sense column layout
 
 The sense column (16 cells, the reference cell, csa and vsa) is drawn by
 `layout/sense_column.tcl` in Magic from the kit's own device generators. The
@@ -158,6 +252,12 @@ Each block's share of the standby current (section 2.2) is a record run:
 
     make standby-shares
 
+The wake case of the switched logic supply (section 2.3), and the same case
+with the planted test bug whose clamps never close, are record runs at tt:
+
+    make macro-wake
+    make macro-wake-fault
+
 The tests (tcltest suites of the project's own scripts and measurements):
 
     make test
@@ -191,8 +291,8 @@ Tcl with tcltest, make and patch from Debian's packages.
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf blocks as xschem schematics and symbols |
-| spice/ | Upper levels: column, slice, macro, and the co-simulated logic wrapper |
-| rtl/ | Logic in SystemVerilog: ctrl_core, pulse_timer, ctrl_buffers, moclatch_ctrl |
+| spice/ | Upper levels: column, slice, macro, the logic on its two supplies, and the co-simulated logic wrapper |
+| rtl/ | Logic in SystemVerilog: ctrl_wake, ctrl_input, ctrl_core, pulse_timer, ctrl_buffers, moclatch_ctrl |
 | scripts/ | Tcl: synthesis, netlist typing, stability measurement, device table, layout rule measure |
 | layout/ | Magic Tcl script of the drawn sense column and its picture script |
 | records/ | Configuration of the record runs at the crossings |
