@@ -348,7 +348,8 @@ supply the standby bench gives 8.24 uA at ff, 105 C and 1.32 V, against
 standby --corner ff``, schematic, one run each). The row is still missed,
 mostly by the columns and sense_bias. The share run (``make standby-shares``)
 passed 29.6 CPU-minutes on the switched supply without finishing and was
-stopped, so the logic's own share is not measured.
+stopped, and so did a copy of the standby bench with one zero-volt source in
+the logic's supply alone, so the logic's own share is not measured.
 
 **Idle current at tt.** The macro bench at tt and 1.2 V gives idle_ma
 0.3591 mA with the switched supply against 0.3580 mA on commit a8b7274, and

@@ -108,7 +108,9 @@ schematic, one run each). The drift over the last 0.2 us is 2.6%, VSSA
 0.31 V and the bitlines 0.54 V in both. The 2.35 uA saved come from the
 logic alone, so with the 4.0 uA of the table its share would be near 1.7 uA,
 but this share was not measured: the run of `make standby-shares` on the
-switched supply passed 29.6 CPU-minutes without finishing and was stopped.
+switched supply, and a copy of the standby bench with a zero-volt source in
+the logic's supply alone, each passed 29.5 CPU-minutes without finishing and
+were stopped.
 A scratch operating point of the kit cells at ff, 105 C and 1.32 V (not a
 project bench) puts the always-on part near 0.9 uA: 32 and2 clamps at 10 nA,
 seven inv_4 drivers at 36 nA, three flops at 50 nA, the reset
@@ -148,6 +150,13 @@ with the one that access holds off (and2 for SEL and WD, nand2 and an inv_4 for
 the seven shared pulses, a21o for RSET), so a floating net draws no current.
 EN and the wake preset come from always-on flops. Q is held by the output
 latch of each vsa, which stays on VDD, and SAE is clamped low.
+
+The header is sized for about 100 Ohm at ss, -40 C and 1.08 V. A scratch
+ngspice run of the logic alone at that corner, with its outputs on lumped
+capacitors (not a project bench), gave VDDL at 90% of VDD 2.3 ns after the
+wake edge, the switched reset released 11.2 ns after it, every clamped net
+low through the wake cycle, and a dip of VDDL to 0.99 V at the first access
+edge.
 
 The wake case of `make macro-wake` is the macro with a standby of 2 us, after
 which both start flops are tied to VDDL from 200 ns before the wake edge to
