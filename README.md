@@ -56,7 +56,7 @@ C`, marked sim). The table of the latest whole run lands in
 | vrd_phase_margin (project row) | at least 60 deg | 71.2 deg | ss | sim vrd_loop | met |
 | vbp_phase_margin (project row) | at least 60 deg | 92.4 deg | tt | sim vbp_loop | met |
 | bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | sim bias_start | met |
-| wake | at most 20 ns | 70.1 ns (16.3 ns at ss, 24.4 to 44.2 ns elsewhere) | ff | sim wake | open, see section 2.4 |
+| wake | at most 20 ns | 70.1 ns (16.3 ns at ss, 24.4 to 44.2 ns elsewhere) | ff | sim wake | open, see section 2.5 |
 | por_release | 0.6 to 1.0 V | 0.708 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | sim por | met |
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
@@ -92,7 +92,7 @@ second wake. Main at commit d2de82f in the same bench gives 56 bit errors,
 0.361 mA, 28.0 pC and 34.7 pC, 38.0 mV and 144 mV, and V_WL at 0.074 V at
 the end, still waking. The idle figure is taken 15 ns after a read, while
 the rails restore, so it is not the static current alone; the static
-current of the generators and the sense bias is compared in section 2.4.
+current of the generators and the sense bias is compared in section 2.5.
 
 ### 2.2 Standby
 
@@ -280,7 +280,7 @@ own read row fails (2, 4 and 1 read errors at tt, ss and ff), because its deck
 drives the bias rails, V_WL and the read timing from fixed sources; that row
 is pending.
 
-### 2.4 Wake and rail loops
+### 2.5 Wake and rail loops
 
 V_WL and V_BL wake by charge sharing. In standby V_BL is clamped at VDD and
 V_WL held at VSS, each beside a wake capacitor held at the other rail, and the
