@@ -171,10 +171,11 @@ if {$wake_case} {
     for {set column 0} {$column < 15} {incr column} {
         lappend cells "xdut.xcore.xarray.xcol$column.xc.dn" "xdut.xcore.xarray.xcol$column.xref.dnb"
     }
+    # Column 15 is the drawn sense column, flat from its extraction.
     for {set row 0} {$row < 16} {incr row} {
-        lappend cells "xdut.xcore.xarray.xcol15.xc$row.dn"
+        lappend cells "xdut.xcore.xarray.xcol15.xsc.xc${row}_dn"
     }
-    lappend cells "xdut.xcore.xarray.xcol15.xref.dnb"
+    lappend cells "xdut.xcore.xarray.xcol15.xsc.xref_dnb"
 
     set flips {}
     set index 0

@@ -120,7 +120,9 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 * ------------------------------------------------------------------------------
 * Every cell, the reference row too, must keep the state it held at 0.6 us
 * and still split its nodes by at least half of its own supply (bitline
-* over VSSA) at the end, so no cell may drift towards its trip point.
+* over VSSA) at the end, so no cell may drift towards its trip point. The
+* cells sit in the drawn sense column, which runs flat from its extraction, so
+* their nodes are named as extracted.
 
 .control
 set num_threads=1
@@ -147,7 +149,7 @@ foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     quit 1
   end
   foreach cell xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xref
-    let split = v(xarray.xcol{$col}.{$cell}.dn) - v(xarray.xcol{$col}.{$cell}.dnb)
+    let split = v(xarray.xcol{$col}.xsc.{$cell}_dn) - v(xarray.xcol{$col}.xsc.{$cell}_dnb)
     let split_early = 10
     let split_end = 10
     meas tran split_early find split at=0.6u
