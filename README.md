@@ -49,7 +49,7 @@ C`, marked sim). The table of the latest whole run lands in
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
 | sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 8.24 uA, with the logic powered down | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 9.59 uA, with the logic powered down and VPC at its standby level | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 74.5 deg | ff | sim vwl_loop | met |
 | vbl_phase_margin | at least 60 deg | 87.7 deg | sf | sim vbl_loop | met |
@@ -144,6 +144,12 @@ project bench) puts the always-on part near 0.9 uA: 32 and2 clamps at 10 nA,
 seven inv_4 drivers at 36 nA, three flops at 50 nA, the reset
 latch and clock gate at about 32 nA each, and the header at 1.2 nA/um
 (device table) for 57 nA.
+
+With both changes together, and every column drawn and extracted, the
+standby bench gives 9.59 uA at ff, 105 C and 1.32 V with VPC and the bitlines
+at 0.61 V, VSSA at 0.30 V, a drift of 1.5% over the last 0.2 us, no
+retention error and a smallest split of 98.7% (single run of `signoff sim
+signoff/moclatch.toml standby --corner ff` on the merge of both branches).
 
 ### 2.3 Logic supplies
 
