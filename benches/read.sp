@@ -24,12 +24,10 @@ xpor  rset vssa refset rst_n vdd 0 por
 * ------------------------------------------------------------------------------
 * The timer and its buffers are powered from vddl, which rises in the first
 * 2 ns, so the operating point is solved with the kit flops unpowered. The
-* first clock edge stays at 5 ns, although at ff and 105 C the wave of the
-* start flops' power-up glitch still holds it off there, because at tt the
-* read signal falls as the edge moves later (23.7 mV at 5 ns, 12 mV at 10 ns,
-* a misread at 15 ns) and that drift is not yet understood.
+* first clock edge comes at 15 ns, after the wave of the start flops'
+* power-up glitch has left the delay chain at ff and 105 C.
 
-.param tstart=5n
+.param tstart=15n
 vddl vddl 0 pwl(0 0 2n {vdd})
 
 vclk clk_src 0 pwl(0 0 {tstart} 0 {tstart+0.1n} {vdd} {tstart+10n} {vdd} {tstart+10.1n} 0)
@@ -82,77 +80,82 @@ xd WLRW15 VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA VSSA 
 xcqd qd 0 cap_cmim w=4u l=4u
 
 * cell states, and each output latch holding the other value
-.ic v(xa.xc15.dn)=0 v(xa.xc15.dnb)={vdd}
-.ic v(xa.xc0.dn)=0 v(xa.xc0.dnb)={vdd}
-.ic v(xa.xc1.dn)=0 v(xa.xc1.dnb)={vdd}
-.ic v(xa.xc2.dn)=0 v(xa.xc2.dnb)={vdd}
-.ic v(xa.xc3.dn)=0 v(xa.xc3.dnb)={vdd}
-.ic v(xa.xc4.dn)=0 v(xa.xc4.dnb)={vdd}
-.ic v(xa.xc5.dn)=0 v(xa.xc5.dnb)={vdd}
-.ic v(xa.xc6.dn)=0 v(xa.xc6.dnb)={vdd}
-.ic v(xa.xc7.dn)=0 v(xa.xc7.dnb)={vdd}
-.ic v(xa.xc8.dn)=0 v(xa.xc8.dnb)={vdd}
-.ic v(xa.xc9.dn)=0 v(xa.xc9.dnb)={vdd}
-.ic v(xa.xc10.dn)=0 v(xa.xc10.dnb)={vdd}
-.ic v(xa.xc11.dn)=0 v(xa.xc11.dnb)={vdd}
-.ic v(xa.xc12.dn)=0 v(xa.xc12.dnb)={vdd}
-.ic v(xa.xc13.dn)=0 v(xa.xc13.dnb)={vdd}
-.ic v(xa.xc14.dn)=0 v(xa.xc14.dnb)={vdd}
-.ic v(xa.xref.dnb)={vdd} v(xa.xref.dn)=0
+* High cell nodes start at the read level, not at VDD. A cell node held at
+* VDD through the operating point lifts its bitline and, through the
+* precharge switches, VPC, so the sense bias loop starts with VBP far below
+* its settled level and takes about 150 ns to recover.
+.param vcell={0.92*vdd}
+.ic v(xa.xc15.dn)=0 v(xa.xc15.dnb)={vcell}
+.ic v(xa.xc0.dn)=0 v(xa.xc0.dnb)={vcell}
+.ic v(xa.xc1.dn)=0 v(xa.xc1.dnb)={vcell}
+.ic v(xa.xc2.dn)=0 v(xa.xc2.dnb)={vcell}
+.ic v(xa.xc3.dn)=0 v(xa.xc3.dnb)={vcell}
+.ic v(xa.xc4.dn)=0 v(xa.xc4.dnb)={vcell}
+.ic v(xa.xc5.dn)=0 v(xa.xc5.dnb)={vcell}
+.ic v(xa.xc6.dn)=0 v(xa.xc6.dnb)={vcell}
+.ic v(xa.xc7.dn)=0 v(xa.xc7.dnb)={vcell}
+.ic v(xa.xc8.dn)=0 v(xa.xc8.dnb)={vcell}
+.ic v(xa.xc9.dn)=0 v(xa.xc9.dnb)={vcell}
+.ic v(xa.xc10.dn)=0 v(xa.xc10.dnb)={vcell}
+.ic v(xa.xc11.dn)=0 v(xa.xc11.dnb)={vcell}
+.ic v(xa.xc12.dn)=0 v(xa.xc12.dnb)={vcell}
+.ic v(xa.xc13.dn)=0 v(xa.xc13.dnb)={vcell}
+.ic v(xa.xc14.dn)=0 v(xa.xc14.dnb)={vcell}
+.ic v(xa.xref.dnb)={vcell} v(xa.xref.dn)=0
 .ic v(xa.xvsa.qi)={vdd} v(xa.xvsa.qib)=0
-.ic v(xb.xc15.dn)=0 v(xb.xc15.dnb)={vdd}
-.ic v(xb.xc0.dn)={vdd} v(xb.xc0.dnb)=0
-.ic v(xb.xc1.dn)={vdd} v(xb.xc1.dnb)=0
-.ic v(xb.xc2.dn)={vdd} v(xb.xc2.dnb)=0
-.ic v(xb.xc3.dn)={vdd} v(xb.xc3.dnb)=0
-.ic v(xb.xc4.dn)={vdd} v(xb.xc4.dnb)=0
-.ic v(xb.xc5.dn)={vdd} v(xb.xc5.dnb)=0
-.ic v(xb.xc6.dn)={vdd} v(xb.xc6.dnb)=0
-.ic v(xb.xc7.dn)={vdd} v(xb.xc7.dnb)=0
-.ic v(xb.xc8.dn)={vdd} v(xb.xc8.dnb)=0
-.ic v(xb.xc9.dn)={vdd} v(xb.xc9.dnb)=0
-.ic v(xb.xc10.dn)={vdd} v(xb.xc10.dnb)=0
-.ic v(xb.xc11.dn)={vdd} v(xb.xc11.dnb)=0
-.ic v(xb.xc12.dn)={vdd} v(xb.xc12.dnb)=0
-.ic v(xb.xc13.dn)={vdd} v(xb.xc13.dnb)=0
-.ic v(xb.xc14.dn)={vdd} v(xb.xc14.dnb)=0
-.ic v(xb.xref.dnb)={vdd} v(xb.xref.dn)=0
+.ic v(xb.xc15.dn)=0 v(xb.xc15.dnb)={vcell}
+.ic v(xb.xc0.dn)={vcell} v(xb.xc0.dnb)=0
+.ic v(xb.xc1.dn)={vcell} v(xb.xc1.dnb)=0
+.ic v(xb.xc2.dn)={vcell} v(xb.xc2.dnb)=0
+.ic v(xb.xc3.dn)={vcell} v(xb.xc3.dnb)=0
+.ic v(xb.xc4.dn)={vcell} v(xb.xc4.dnb)=0
+.ic v(xb.xc5.dn)={vcell} v(xb.xc5.dnb)=0
+.ic v(xb.xc6.dn)={vcell} v(xb.xc6.dnb)=0
+.ic v(xb.xc7.dn)={vcell} v(xb.xc7.dnb)=0
+.ic v(xb.xc8.dn)={vcell} v(xb.xc8.dnb)=0
+.ic v(xb.xc9.dn)={vcell} v(xb.xc9.dnb)=0
+.ic v(xb.xc10.dn)={vcell} v(xb.xc10.dnb)=0
+.ic v(xb.xc11.dn)={vcell} v(xb.xc11.dnb)=0
+.ic v(xb.xc12.dn)={vcell} v(xb.xc12.dnb)=0
+.ic v(xb.xc13.dn)={vcell} v(xb.xc13.dnb)=0
+.ic v(xb.xc14.dn)={vcell} v(xb.xc14.dnb)=0
+.ic v(xb.xref.dnb)={vcell} v(xb.xref.dn)=0
 .ic v(xb.xvsa.qi)={vdd} v(xb.xvsa.qib)=0
-.ic v(xc.xc15.dn)={vdd} v(xc.xc15.dnb)=0
-.ic v(xc.xc0.dn)=0 v(xc.xc0.dnb)={vdd}
-.ic v(xc.xc1.dn)=0 v(xc.xc1.dnb)={vdd}
-.ic v(xc.xc2.dn)=0 v(xc.xc2.dnb)={vdd}
-.ic v(xc.xc3.dn)=0 v(xc.xc3.dnb)={vdd}
-.ic v(xc.xc4.dn)=0 v(xc.xc4.dnb)={vdd}
-.ic v(xc.xc5.dn)=0 v(xc.xc5.dnb)={vdd}
-.ic v(xc.xc6.dn)=0 v(xc.xc6.dnb)={vdd}
-.ic v(xc.xc7.dn)=0 v(xc.xc7.dnb)={vdd}
-.ic v(xc.xc8.dn)=0 v(xc.xc8.dnb)={vdd}
-.ic v(xc.xc9.dn)=0 v(xc.xc9.dnb)={vdd}
-.ic v(xc.xc10.dn)=0 v(xc.xc10.dnb)={vdd}
-.ic v(xc.xc11.dn)=0 v(xc.xc11.dnb)={vdd}
-.ic v(xc.xc12.dn)=0 v(xc.xc12.dnb)={vdd}
-.ic v(xc.xc13.dn)=0 v(xc.xc13.dnb)={vdd}
-.ic v(xc.xc14.dn)=0 v(xc.xc14.dnb)={vdd}
-.ic v(xc.xref.dnb)={vdd} v(xc.xref.dn)=0
+.ic v(xc.xc15.dn)={vcell} v(xc.xc15.dnb)=0
+.ic v(xc.xc0.dn)=0 v(xc.xc0.dnb)={vcell}
+.ic v(xc.xc1.dn)=0 v(xc.xc1.dnb)={vcell}
+.ic v(xc.xc2.dn)=0 v(xc.xc2.dnb)={vcell}
+.ic v(xc.xc3.dn)=0 v(xc.xc3.dnb)={vcell}
+.ic v(xc.xc4.dn)=0 v(xc.xc4.dnb)={vcell}
+.ic v(xc.xc5.dn)=0 v(xc.xc5.dnb)={vcell}
+.ic v(xc.xc6.dn)=0 v(xc.xc6.dnb)={vcell}
+.ic v(xc.xc7.dn)=0 v(xc.xc7.dnb)={vcell}
+.ic v(xc.xc8.dn)=0 v(xc.xc8.dnb)={vcell}
+.ic v(xc.xc9.dn)=0 v(xc.xc9.dnb)={vcell}
+.ic v(xc.xc10.dn)=0 v(xc.xc10.dnb)={vcell}
+.ic v(xc.xc11.dn)=0 v(xc.xc11.dnb)={vcell}
+.ic v(xc.xc12.dn)=0 v(xc.xc12.dnb)={vcell}
+.ic v(xc.xc13.dn)=0 v(xc.xc13.dnb)={vcell}
+.ic v(xc.xc14.dn)=0 v(xc.xc14.dnb)={vcell}
+.ic v(xc.xref.dnb)={vcell} v(xc.xref.dn)=0
 .ic v(xc.xvsa.qi)=0 v(xc.xvsa.qib)={vdd}
-.ic v(xd.xc15.dn)={vdd} v(xd.xc15.dnb)=0
-.ic v(xd.xc0.dn)={vdd} v(xd.xc0.dnb)=0
-.ic v(xd.xc1.dn)={vdd} v(xd.xc1.dnb)=0
-.ic v(xd.xc2.dn)={vdd} v(xd.xc2.dnb)=0
-.ic v(xd.xc3.dn)={vdd} v(xd.xc3.dnb)=0
-.ic v(xd.xc4.dn)={vdd} v(xd.xc4.dnb)=0
-.ic v(xd.xc5.dn)={vdd} v(xd.xc5.dnb)=0
-.ic v(xd.xc6.dn)={vdd} v(xd.xc6.dnb)=0
-.ic v(xd.xc7.dn)={vdd} v(xd.xc7.dnb)=0
-.ic v(xd.xc8.dn)={vdd} v(xd.xc8.dnb)=0
-.ic v(xd.xc9.dn)={vdd} v(xd.xc9.dnb)=0
-.ic v(xd.xc10.dn)={vdd} v(xd.xc10.dnb)=0
-.ic v(xd.xc11.dn)={vdd} v(xd.xc11.dnb)=0
-.ic v(xd.xc12.dn)={vdd} v(xd.xc12.dnb)=0
-.ic v(xd.xc13.dn)={vdd} v(xd.xc13.dnb)=0
-.ic v(xd.xc14.dn)={vdd} v(xd.xc14.dnb)=0
-.ic v(xd.xref.dnb)={vdd} v(xd.xref.dn)=0
+.ic v(xd.xc15.dn)={vcell} v(xd.xc15.dnb)=0
+.ic v(xd.xc0.dn)={vcell} v(xd.xc0.dnb)=0
+.ic v(xd.xc1.dn)={vcell} v(xd.xc1.dnb)=0
+.ic v(xd.xc2.dn)={vcell} v(xd.xc2.dnb)=0
+.ic v(xd.xc3.dn)={vcell} v(xd.xc3.dnb)=0
+.ic v(xd.xc4.dn)={vcell} v(xd.xc4.dnb)=0
+.ic v(xd.xc5.dn)={vcell} v(xd.xc5.dnb)=0
+.ic v(xd.xc6.dn)={vcell} v(xd.xc6.dnb)=0
+.ic v(xd.xc7.dn)={vcell} v(xd.xc7.dnb)=0
+.ic v(xd.xc8.dn)={vcell} v(xd.xc8.dnb)=0
+.ic v(xd.xc9.dn)={vcell} v(xd.xc9.dnb)=0
+.ic v(xd.xc10.dn)={vcell} v(xd.xc10.dnb)=0
+.ic v(xd.xc11.dn)={vcell} v(xd.xc11.dnb)=0
+.ic v(xd.xc12.dn)={vcell} v(xd.xc12.dnb)=0
+.ic v(xd.xc13.dn)={vcell} v(xd.xc13.dnb)=0
+.ic v(xd.xc14.dn)={vcell} v(xd.xc14.dnb)=0
+.ic v(xd.xref.dnb)={vcell} v(xd.xref.dn)=0
 .ic v(xd.xvsa.qi)=0 v(xd.xvsa.qib)={vdd}
 
 .tran 20p {tstart+15n} 0 0.5n

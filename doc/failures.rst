@@ -46,6 +46,52 @@ the wordline coupling on a loaded bitline still decided the read. I0 was
 doubled to about 70 uA at tt, which made all four reads of the read bench
 correct at tt, 27 C (read_errors 0, sense margin 23 mV).
 
+**I0 switched on late.** The inverter that drives the I0 switches MPS1 and
+MPS2 (64 um of gate) had a 0.3 um NMOS, so I0 came on about 1.2 ns after the
+mirror foot. The bitlines dipped by 40 to 100 mV at the start of each read and
+were still recovering when EQ fell. Their recovery depends on the column
+data, because each high cell node on a bitline adds the gate of its MN1, some
+25 fF, so the bitline that carries 15 high nodes lags its pair. With no
+wordline raised, the column data alone left 44 to 57 mV between CSO and CSOB
+at SAE at ss, -40 C and 1.08 V with the settled sense bias, and 18 to 22 mV
+with the bias rails held by ideal sources, always with the sign of the
+unselected cells' data (scratch runs of the read bench deck, schematic). The
+inverter now has a 2 um NMOS and a 1 um PMOS, and that background fell to 12
+to 16 mV. The rest is the bitlines following VPC and VBP as they recover from
+the read's own kick.
+
+**Cell current too small at the cold corner.** At ss, -40 C and 1.08 V, V_WL
+is 0.316 V and a cell holding 0 conducts 0.40 uA (DC sweep of one cell with
+both bitlines at 0.92 V), against the 1 uA of the budget. The sense signal is
+then a few millivolts, no more than the data background of the previous
+entry and the latch needs, and the reads at ss, -40 C still fail with the
+fixes of this section (2 read errors). The same read bench deck with V_WL
+forced by an ideal source reads all four values at 0.36 V (1.46 uA, 17.0 mV,
+6.59 ns) and still misreads one at 0.34 V (0.86 uA). Not fixed here, because
+V_WL is set by vwl_gen. The stability bench at ss gives 85 mV of read and
+69 mV of write stability at V_WL 0.32 V (`signoff sim ... stability --corner
+ss --samples 0`), so 40 mV more V_WL at the cold corner would leave about
+45 mV of read stability before mismatch.
+
+**Bitlines apart when EQ falls.** The wordline and REF edges kick each
+bitline by 3 to 8 mV, and a bitline that carries 15 high cell nodes needs
+longer than the 4 cells of EQ overlap to settle. At ss, -40 C the two
+bitlines were still 1 to 2 mV apart when EQ fell, and through MP5 to MP8
+that is a few microamperes of difference, more than the cell current. The
+first half nanosecond after EQ fell then moved CSO by about 10 mV against the
+sign of the stored bit. A 4 um PMOS (MPBE) now joins BL and BLB while EQ is
+high, with a half-size dummy on each bitline to take back its channel charge.
+Without the dummies, and with a 16 um switch, the charge that the switch
+released split unevenly over the unequal bitlines and left up to 30 mV.
+
+**Read timing.** At ss, 105 C the 15 delay cells from WL_RW to SAE took
+7.75 ns, which left 0.25 ns for the latch against the 8 ns limit. T2 is now
+6 cells, so WL_RW to SAE is 14 cells. TB is 6 cells instead of 5, so the
+bitlines settle longer before WL_RW rises (TB is outside the access time).
+RD_EN, and with it the current of every I0 source, still lasts 22 cells, so
+the read charge does not grow. Moving the fall of EQ closer to the wordline
+edge (TO of 2 cells) made every cold read worse.
+
 **Slow latch.** A PMOS-input latch with CSO near 0.6 V had not resolved after
 0.8 ns. The VSA is now an NMOS-input StrongARM latch.
 
@@ -166,9 +212,25 @@ same change read all four values at ff, 105 C and 1.08 V with 6.26 ns of
 access time, but the CI run of commit 5587434 showed that at tt it then
 misreads a 1 (2 mV of signal). Single runs at tt gave 23.7 mV of signal with
 the first edge at 5 ns and 12 mV at 10 ns, so the read path drifts after
-power-up in a way that is not yet found. The read bench keeps its edge at
-5 ns, so its hot runs still lose that edge and give no read (`signoff sim`
-runs, schematic).
+power-up. That drift was the bench's own (see the next entry), and the read
+bench now gives its first edge at 15 ns as well.
+
+**Read bench started far from its bias point.** The read bench held every
+high cell node at VDD through the operating point. The cells lifted their
+bitlines, and the precharge switches lifted VPC, to 1.02 V at ss, -40 C and
+1.08 V (settled level 0.995 V). The read level loop of sense_bias answered by
+pulling VBP to 0.17 V against a settled 0.33 V, and it needs about 150 ns to
+come back, with VPC passing through a dip (0.944 V at 40 ns at ss, 1.075 V at
+20 to 40 ns at tt against 1.110 V settled). A read at 5 ns therefore ran with
+VBP 160 mV low, and a read at 15 ns ran inside the dip, which is the drift
+that made the tt read fail with a later first edge. With the first edge at
+200 ns the same deck read all four values at tt with about 23 mV or more. The
+bench now starts the high cell nodes at 0.92 VDD, the read level. VPC then
+starts within 5 mV of its settled level at ss and tt and stays there (scratch
+runs of the read bench deck with the first edge at 200 ns, schematic), and the
+first edge moved to 15 ns. The slow recovery of the loop itself is a property
+of sense_bias. A read kicks VBP by about 10 mV, and VBP still moves by about
+0.5 mV/ns when SAE fires.
 
 **Write at ss, three attempts.** Each attempt ran the column bench at ss,
 -40 C and 1.08 V by hand (the deck that `signoff sim ... column --corner ss`

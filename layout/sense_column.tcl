@@ -27,7 +27,7 @@ set units {
 # The vsa is mirrored about its tail, with the sources and drains of the
 # right half (/m) exchanged; pad shifts each half row onto the common axis.
 set rows {
-    pmos {csa:MPS1 csa:MPB1 csa:MPV1 csa:MPV2 csa:MPB2 csa:MPS2}
+    pmos {csa:MPS1 csa:MPB1 csa:MPV1 csa:MPBD1 csa:MPBE csa:MPBD2 csa:MPV2 csa:MPB2 csa:MPS2}
     pmos {csa:MPI csa:MPW csa:MPD1 csa:MPD2 csa:MPD3 csa:MPD4 csa:MPN1 csa:MPN2
           csa:MPR1 csa:MPR2 csa:MPR3 csa:MPR4 csa:MPR5 csa:MPR6
           dummy csa:MP5 csa:MP6 csa:MP7 csa:MP8 csa:MP8 csa:MP7 csa:MP6 csa:MP5 dummy

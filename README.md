@@ -44,11 +44,11 @@ C`, marked sim). The table of the latest whole run lands in
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | reads fail at -40 C at every corner run; 7.2 ns at fs, 105 C; 6.26 ns at ff, 105 C with the first clock edge at 15 ns | -40 and 105 C, 1.08 V | sim read | open |
+| read_access, WL_RW to latch output | at most 8 ns | 7.83 ns at ss, 105 C; the reads at ss, -40 C fail (2 read errors), every other corner and end reads | -40 and 105 C, 1.08 V | sim read | open |
 | pattern, checkerboard and inverse | 0 bit errors | 56 (48 at tt, 35 at ff and 1.08 V) | ss | CI 4063cab | open, see section 2.1 |
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
-| sense_errors, 100 samples | 0 read errors | 99 samples misread | ss, -40 C, 1.08 V | CI | open |
+| sense_errors, 100 samples | 0 read errors | 10 of 10 samples misread (10-sample run) | ss, -40 C, 1.08 V | sim read | open |
 | standby, CEN high, CLK at 50 MHz | at most 3 uA | 11.1 uA | ff, 105 C, 1.32 V | CI 4063cab | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 67.6 deg | ff | CI | met |
