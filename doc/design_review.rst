@@ -9,9 +9,10 @@ The table lists every finding raised against the plan, with the failing case,
 its severity, the fix taken or the reason for none, and the test or run that
 covers it. R1 to R11 came from the first review of the plan, C1 to C3 from the
 second, N1 to N5 from simulation of the first cut, and F1 to F11 and G1 to G5
-from the review of the first cut and of the changed plan, and P1 to P3 from
-the layout and the crossing runs of this issue. Where the covering run
-is not built yet, the item stands in signoff/pending.
+from the review of the first cut and of the changed plan, P1 to P3 from
+the layout and the crossing runs, and S1 to S3 from the reads at the cold
+corner. Where the covering run is not built yet, the item stands in
+signoff/pending.
 
 .. table:: Findings
 
@@ -104,4 +105,14 @@ is not built yet, the item stands in signoff/pending.
         flop cleared
    P3   The por bench at fs and -40 C stops with         minor     None yet                                         make crossings (pending crossings:por:fs_cold)
         timestep too small on the 1 ms ramp
+   S1   The read bench held high cell nodes at VDD, so   serious   High cell nodes start at the read level, first   read bench at every corner and end
+        the sense bias loop started 160 mV off and                 edge at 15 ns
+        drifted for about 150 ns, so the tt read failed
+        with a later first edge
+   S2   A cell holding 0 conducts 0.40 uA at ss, -40 C   serious   None yet: V_WL must rise at the cold corner      read_access and sense_errors rows (pending)
+        at V_WL 0.316 V against the 1 uA budget, and the           (0.36 V reads all four with an ideal source)
+        reads there fail
+   S3   CSA mirror mismatch at I0 near 40 uA a side is a serious   None yet: I0 near the cell current, or an offset sense_errors row (pending)
+        current offset of one or two microamperes, and             sampled and cancelled in each read
+        every sense_errors sample misreads
    ==== ================================================ ========= ================================================ ================================================

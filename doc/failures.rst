@@ -65,13 +65,33 @@ is 0.316 V and a cell holding 0 conducts 0.40 uA (DC sweep of one cell with
 both bitlines at 0.92 V), against the 1 uA of the budget. The sense signal is
 then a few millivolts, no more than the data background of the previous
 entry and the latch needs, and the reads at ss, -40 C still fail with the
-fixes of this section (2 read errors). The same read bench deck with V_WL
-forced by an ideal source reads all four values at 0.36 V (1.46 uA, 17.0 mV,
-6.59 ns) and still misreads one at 0.34 V (0.86 uA). Not fixed here, because
-V_WL is set by vwl_gen. The stability bench at ss gives 85 mV of read and
+fixes of this section (3 read errors). The same read bench deck with V_WL
+forced by an ideal source reads all four values at 0.36 V (1.46 uA, 15.9 mV,
+6.61 ns), and an earlier version of these fixes still misread one value at
+0.34 V (0.86 uA). Not fixed here, because V_WL is set by vwl_gen. The
+stability bench at ss gives 85 mV of read and
 69 mV of write stability at V_WL 0.32 V (`signoff sim ... stability --corner
 ss --samples 0`), so 40 mV more V_WL at the cold corner would leave about
 45 mV of read stability before mismatch.
+
+**CSA mismatch far above the cold cell current.** The sense_errors run with
+10 mismatch samples at ss, -40 C and 1.08 V misread 1 to 4 of the 4 values in
+every sample, with the sense signal spread from -153 to +42 mV
+(`signoff sim ... read --corner ss --samples 10`, schematic, run with TB at
+6 cells and a 4 um MPBE, before the last change of the read timing below). In sample 7,
+mismatch left in the csa alone moved the four signals by 10 to 75 mV, in the
+cells alone by less than 5 mV, in MN5 to MN8 alone by 14 to 63 mV and in MP5
+to MP8 alone by 10 to 37 mV (scratch runs of that sample's deck with the other
+devices' mismatch switched off). Each mirror carries about half of I0, some
+40 uA at ss, -40 C, so a few millivolts of threshold mismatch in a 4 um2
+device is a current offset of one or two microamperes, several times the
+0.4 uA cell current. Not fixed. The offset follows I0, which is about a
+hundred times the cell current at the cold corner, while the budget of the
+moclatch architecture (section 5) sets it near twice the replica's cell
+current, so the row needs either I0 that tracks the
+cell current with another way to settle the loaded bitlines, or an offset
+that is sampled and cancelled in each read. Larger mirrors alone cannot close
+a factor of this size.
 
 **Bitlines apart when EQ falls.** The wordline and REF edges kick each
 bitline by 3 to 8 mV, and a bitline that carries 15 high cell nodes needs
@@ -79,18 +99,25 @@ longer than the 4 cells of EQ overlap to settle. At ss, -40 C the two
 bitlines were still 1 to 2 mV apart when EQ fell, and through MP5 to MP8
 that is a few microamperes of difference, more than the cell current. The
 first half nanosecond after EQ fell then moved CSO by about 10 mV against the
-sign of the stored bit. A 4 um PMOS (MPBE) now joins BL and BLB while EQ is
+sign of the stored bit. A 2 um PMOS (MPBE) now joins BL and BLB while EQ is
 high, with a half-size dummy on each bitline to take back its channel charge.
 Without the dummies, and with a 16 um switch, the charge that the switch
 released split unevenly over the unequal bitlines and left up to 30 mV.
 
 **Read timing.** At ss, 105 C the 15 delay cells from WL_RW to SAE took
 7.75 ns, which left 0.25 ns for the latch against the 8 ns limit. T2 is now
-6 cells, so WL_RW to SAE is 14 cells. TB is 6 cells instead of 5, so the
-bitlines settle longer before WL_RW rises (TB is outside the access time).
-RD_EN, and with it the current of every I0 source, still lasts 22 cells, so
-the read charge does not grow. Moving the fall of EQ closer to the wordline
-edge (TO of 2 cells) made every cold read worse.
+6 cells, so WL_RW to SAE is 14 cells and RD_EN lasts 21 cells instead of 22.
+Moving the fall of EQ closer to the wordline edge (TO of 2 cells) made every
+cold read worse. A TB of 6 or 8 cells gave the bitlines longer to settle
+before WL_RW, but the I0 sources then run longer in every read, and TB stays
+at 5.
+
+**Read charge.** The macro bench at tt, 1.2 V (`signoff sim ... macro --corner
+tt --at vdd=1.2`, schematic) gave 26.96 pC for a read cycle before these
+changes. With TB at 6 cells and a 4 um MPBE it gave 27.83 pC, because I0 now
+comes on with the foot and runs for the whole of RD_EN. With TB at 5 cells
+and MPBE at 2 um it gives 27.07 pC, still 0.11 pC (0.4%) above the earlier
+figure, and the write cycle rose from 24.80 to 24.84 pC. Not yet closed.
 
 **Slow latch.** A PMOS-input latch with CSO near 0.6 V had not resolved after
 0.8 ns. The VSA is now an NMOS-input StrongARM latch.

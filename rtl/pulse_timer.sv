@@ -6,7 +6,7 @@
 
 module pulse_timer #(
     // Delay cells per interval
-    parameter int TB_CELLS = 6,     // bias settle, EQ high
+    parameter int TB_CELLS = 5,     // bias settle, EQ high
     parameter int TO_CELLS = 4,     // EQ still high after WL_RW and REF rise
     parameter int T1_CELLS = 8,     // WL_RW rise to reference stop
     parameter int T2_CELLS = 6,     // reference stop to SAE

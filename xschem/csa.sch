@@ -258,19 +258,19 @@ C {lab_pin.sym} 820 1680 0 1 {name=l430 lab=VSS}
 C {lab_pin.sym} 780 1650 0 0 {name=l431 lab=EQ}
 C {lab_pin.sym} 820 1650 0 1 {name=l432 lab=VSS}
 T {bitlines shorted while EQ is high, so the wordline edge leaves no difference between them} 0 2000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2060 0 0 {name=MPBE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2060 0 0 {name=MPBE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2030 0 1 {name=l501 lab=BL}
 C {lab_pin.sym} 220 2090 0 1 {name=l502 lab=BLB}
 C {lab_pin.sym} 180 2060 0 0 {name=l503 lab=EQB}
 C {lab_pin.sym} 220 2060 0 1 {name=l504 lab=VDD}
-T {4 um: a wider switch injects more charge, which the unequal bitlines split unevenly} 290 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2060 0 0 {name=MPBD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 um: a wider switch injects more charge, which the unequal bitlines split unevenly} 290 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2060 0 0 {name=MPBD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2030 0 1 {name=l505 lab=BL}
 C {lab_pin.sym} 420 2090 0 1 {name=l506 lab=BL}
 C {lab_pin.sym} 380 2060 0 0 {name=l507 lab=EQ}
 C {lab_pin.sym} 420 2060 0 1 {name=l508 lab=VDD}
 T {half-size dummies take back the channel charge of MPBE} 490 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2060 0 0 {name=MPBD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2060 0 0 {name=MPBD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2030 0 1 {name=l509 lab=BLB}
 C {lab_pin.sym} 620 2090 0 1 {name=l510 lab=BLB}
 C {lab_pin.sym} 580 2060 0 0 {name=l511 lab=EQ}
