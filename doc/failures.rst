@@ -56,18 +56,19 @@ wordline raised, the column data alone left 44 to 57 mV between CSO and CSOB
 at SAE at ss, -40 C and 1.08 V with the settled sense bias, and 18 to 22 mV
 with the bias rails held by ideal sources, always with the sign of the
 unselected cells' data (scratch runs of the read bench deck, schematic). The
-inverter now has a 2 um NMOS and a 1 um PMOS, and that background fell to 12
-to 16 mV. The rest is the bitlines following VPC and VBP as they recover from
-the read's own kick.
+inverter was given a 2 um NMOS and a 1 um PMOS, and that background fell to
+12 to 16 mV. The NMOS is now 1 um for the read charge (see below). The rest
+is the bitlines following VPC and VBP as they recover from the read's own
+kick.
 
 **Cell current too small at the cold corner.** At ss, -40 C and 1.08 V, V_WL
 is 0.316 V and a cell holding 0 conducts 0.40 uA (DC sweep of one cell with
 both bitlines at 0.92 V), against the 1 uA of the budget. The sense signal is
 then a few millivolts, no more than the data background of the previous
 entry and the latch needs, and the reads at ss, -40 C still fail with the
-fixes of this section (3 read errors). The same read bench deck with V_WL
-forced by an ideal source reads all four values at 0.36 V (1.46 uA, 15.9 mV,
-6.61 ns), and an earlier version of these fixes still misread one value at
+fixes of this section (2 read errors). The same read bench deck with V_WL
+forced by an ideal source, with the I0 switch driver at 2 um, reads all four
+values at 0.36 V (1.46 uA, 15.9 mV, 6.61 ns), and an earlier version of these fixes still misread one value at
 0.34 V (0.86 uA). Not fixed here, because V_WL is set by vwl_gen. The
 stability bench at ss gives 85 mV of read and
 69 mV of write stability at V_WL 0.32 V (`signoff sim ... stability --corner
@@ -114,10 +115,12 @@ at 5.
 
 **Read charge.** The macro bench at tt, 1.2 V (`signoff sim ... macro --corner
 tt --at vdd=1.2`, schematic) gave 26.96 pC for a read cycle before these
-changes. With TB at 6 cells and a 4 um MPBE it gave 27.83 pC, because I0 now
-comes on with the foot and runs for the whole of RD_EN. With TB at 5 cells
-and MPBE at 2 um it gives 27.07 pC, still 0.11 pC (0.4%) above the earlier
-figure, and the write cycle rose from 24.80 to 24.84 pC. Not yet closed.
+changes. With TB at 6 cells, a 4 um MPBE and a 2 um NMOS in the I0 switch
+driver it gave 27.83 pC, because I0 came on with the foot and ran for the
+whole of RD_EN. With TB at 5 cells and MPBE at 2 um it gave 27.07 pC. The
+driver's NMOS is now 1 um, still more than three times the first 0.3 um
+device, and the read cycle takes 26.73 pC. The write cycle went from 24.80
+to 24.83 pC.
 
 **Slow latch.** A PMOS-input latch with CSO near 0.6 V had not resolved after
 0.8 ns. The VSA is now an NMOS-input StrongARM latch.

@@ -23,8 +23,8 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 220 30 0 1 {name=l2 lab=RDB}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=RD_EN}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VDD}
-T {drives 64 um of switch gate: I0 must come on with the mirror foot, or the bitlines dip} 290 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MNI l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives 64 um of switch gate: I0 must come on close behind the mirror foot, or the bitlines dip} 290 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MNI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l5 lab=RDB}
 C {lab_pin.sym} 220 180 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 180 150 0 0 {name=l7 lab=RD_EN}

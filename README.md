@@ -44,7 +44,7 @@ C`, marked sim). The table of the latest whole run lands in
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | 7.83 ns at ss, 105 C; the reads at ss, -40 C fail (3 read errors), every other corner and end reads | -40 and 105 C, 1.08 V | sim read | open |
+| read_access, WL_RW to latch output | at most 8 ns | 7.83 ns at ss, 105 C; the reads at ss, -40 C fail (2 read errors), every other corner and end reads | -40 and 105 C, 1.08 V | sim read | open |
 | pattern, checkerboard and inverse | 0 bit errors | 56 (48 at tt, 35 at ff and 1.08 V) | ss | CI 4063cab | open, see section 2.1 |
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
