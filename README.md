@@ -127,7 +127,7 @@ extracted column (capacitance only) with every other block as its schematic.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (sense_column.area_um2) | 21580 um2, 95.4 um x 226.3 um | signoff run, layout |
+| Area (sense_column.area_um2) | 21637 um2, 95.4 um x 226.9 um | signoff run, layout (csa with MPBE and its dummies) |
 | DRC, kit deck | 0 errors | signoff run |
 | LVS | match | signoff run |
 | LU.b, largest distance from N+ to a tie | 14.83 um, 0 violations | make layout-rules |
