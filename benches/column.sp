@@ -201,6 +201,8 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran pulse_w_ns  param='pulse_w*1e9'
 .meas tran flip_1_ns   param='flip_1*1e9'
 .meas tran flip_0_ns   param='flip_0*1e9'
-.meas tran flip_ratio  param='max(flip_1/pulse_rw,flip_0/pulse_w)'
+* ngspice's max() takes a failed measure as 1, so both flips are also added
+* with a zero weight, which makes the ratio fail with either of them.
+.meas tran flip_ratio  param='max(flip_1/pulse_rw,flip_0/pulse_w)+0*(flip_1+flip_0)'
 
 .end

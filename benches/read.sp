@@ -184,7 +184,9 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran cso_d find v(cs_d) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran csob_d find v(csb_d) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran q_d find v(qd) at={tstart+14.5n}
-.meas tran access_ns param='max(max(t_a,t_b),max(t_c,t_d))*1e9-t_wl*1e9'
+* ngspice's max() takes a failed measure as 1, so the edges are also added
+* with a zero weight, which makes the access time fail with any of them.
+.meas tran access_ns param='max(max(t_a,t_b),max(t_c,t_d))*1e9-t_wl*1e9+0*(t_a+t_b+t_c+t_d)'
 .meas tran read_errors param='(q_a>vdd/2)+(q_b>vdd/2)+(q_c<vdd/2)+(q_d<vdd/2)'
 .meas tran sense0_mv param='min(csob_a-cso_a,csob_b-cso_b)*1e3'
 .meas tran sense1_mv param='min(cso_c-csob_c,cso_d-csob_d)*1e3'
