@@ -442,6 +442,26 @@ corners (README, wake and rail loops), against 16 to 48 ns before.
 1.4 Benches and tools
 ---------------------
 
+**Reads after the merges.** The cold read branch read every corner and end
+but ss, -40 C on the schematic. Merged with the fast wake of the generators
+and sense bias, the gated read chain, the V_WL move to 44% and the drawn
+column, the read bench at tt (``signoff sim signoff/moclatch.toml read
+--corner tt``) misreads at -40 C and at 105 C, 1.08 V: 2 read errors each on
+the extracted column and 1 each on the schematic, where a 1 on a column of
+zeros gives only 5.8 and 5.1 mV. The read chain ungated, or V_WL back at 38%,
+gave the same misreads on the schematic, so the drop came with the merged
+generators and sense bias (the halved read level amplifier tail and the new
+VPC and VBP levels are the candidates). Its cause was not found in this
+session. At tt, 27 C and 1.2 V the extracted column still reads without
+error (5.67 ns, 8.4 mV for a 0).
+
+**Failed measures inside max().** ngspice's max() takes a failed measure as
+1, so the read bench gave an access time of 1e9 ns when an output edge was
+missing, and the column bench's flip ratio could have taken 1 for a cell that
+never flipped. Both now add their edges with a zero weight, which makes the
+figure fail with any of them.
+
+
 **Kit flops at the operating point.** Gmin and source stepping failed on
 decks with the kit flops powered. A 1 TOhm shunt on every node (rshunt) and a
 logic supply that rises in the first 2 ns of the read and column benches fixed

@@ -44,7 +44,7 @@ C`, marked sim). The table of the latest whole run lands in
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | 7.83 ns at ss, 105 C; the reads at ss, -40 C fail (2 read errors), every other corner and end reads | -40 and 105 C, 1.08 V | sim read | open |
+| read_access, WL_RW to latch output | at most 8 ns | at tt both ends misread after the merges (2 read errors each on the extracted column); the cold read branch alone gave 7.83 ns at ss, 105 C on the schematic | -40 and 105 C, 1.08 V | sim read | open |
 | pattern, checkerboard and inverse | 0 bit errors | 56 (48 at tt, 35 at ff and 1.08 V) | ss | CI 4063cab | open, see section 2.1 |
 | pattern_column | 0 bit errors | no bench yet | | | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
@@ -56,13 +56,13 @@ C`, marked sim). The table of the latest whole run lands in
 | vrd_phase_margin (project row) | at least 60 deg | 71.2 deg | ss | sim vrd_loop | met |
 | vbp_phase_margin (project row) | at least 60 deg | 92.4 deg | tt | sim vbp_loop | met |
 | bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | sim bias_start | met |
-| wake | at most 20 ns | 70.1 ns (16.3 ns at ss, 24.4 to 44.2 ns elsewhere) | ff | sim wake | open, see section 2.5 |
+| wake | at most 20 ns | 50.2 ns (18.2 ns at ss, 24.4 to 32.1 ns elsewhere) | ff | sim wake | open, see section 2.5 |
 | por_release | 0.6 to 1.0 V | 0.708 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | sim por | met |
 | por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
 | model_access, logic and flow rows | | not built yet | | | open |
-| read_typical (project row) | 0 read errors | 0 | tt | CI | met |
+| read_typical (project row) | 0 read errors | 0 (5.67 ns, 8.4 mV on the extracted column) | tt | sim read | met |
 | write_typical (project row) | 0 bit errors | 0 on the extracted column | tt | sim column | met |
-| write_flip (project row) | flip within 0.7 of its pulse | no flip at ss, 0.94 at sf, 0.61 at tt and fs | ss, sf | sim column | open |
+| write_flip (project row) | flip within 0.7 of its pulse | no flip at ss, 1.05 at sf, 0.68 at tt, 0.70 at fs (extracted column) | ss, sf | sim column | open |
 
 The CI sign-off run of commit e9dda95 took 57 minutes on 8 cores and 353
 CPU-minutes. The run of commit 4063cab (marked CI 4063cab) took 48 minutes and 290
