@@ -34,43 +34,44 @@ like currents and two like delays.
 ## 2 Results
 
 The table gives each row of the specification with its worst figure over
-the corners and samples that the row names. All figures are from the
-schematic, since no block is drawn yet; none is from the model or an
-extracted layout. Rows whose blocks did not change since the CI sign-off run
-of commit e9dda95 keep that run's figures (marked CI). The others come from
-single runs of this issue (`signoff sim signoff/moclatch.toml BENCH --corner
-C`, marked sim). The table of the latest whole run lands in
-`build/signoff/moclatch/spec/table.md`.
+the corners and samples that the row names. The sense column (cells,
+reference cell, csa and vsa) is simulated from its extracted layout in every
+bench; every other block is its schematic, and no figure comes from the
+model. Figures marked CI ad7f068 come from the whole CI run of that commit,
+which took 51 minutes on 8 cores and 373 CPU-minutes. Those marked sim come
+from single runs of `signoff sim signoff/moclatch.toml BENCH --corner C`, and
+those marked CI without a commit from the earlier run of commit e9dda95. The
+table of the latest whole run lands in `build/signoff/moclatch/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | at tt both ends misread after the merges (2 read errors each on the extracted column); the cold read branch alone gave 7.83 ns at ss, 105 C on the schematic | -40 and 105 C, 1.08 V | sim read | open |
-| pattern, checkerboard and inverse | 0 bit errors | 56 (48 at tt, 35 at ff and 1.08 V) | ss | CI 4063cab | open, see section 2.1 |
+| read_access, WL_RW to latch output | at most 8 ns | every corner misreads at -40 C and 105 C, 1.08 V (1 to 4 read errors, extracted column) | -40 and 105 C, 1.08 V | CI ad7f068 | open |
+| pattern, checkerboard and inverse | 0 bit errors | 48 (2 at tt and ff, 3 at fs) | ss, sf | CI ad7f068 | open, see section 2.1 |
 | pattern_column | 0 bit errors | no bench yet | | | open |
-| stability, mean - 3 sigma of 200 samples | at least 20 mV | 50.3 mV | ff, 1.08 V | CI | met |
-| sense_errors, 100 samples | 0 read errors | 10 of 10 samples misread (10-sample run) | ss, -40 C, 1.08 V | sim read | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 9.59 uA, with the logic powered down and VPC at its standby level | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
+| stability, mean - 3 sigma of 200 samples | at least 20 mV | 43.8 mV | fs, 1.08 V | CI ad7f068 | met |
+| sense_errors, 100 samples | 0 read errors | 98 samples misread, 1 without an operating point | ss, -40 C, 1.08 V | CI ad7f068 | open |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 9.68 uA, with the logic powered down and VPC at its standby level | ff, 105 C, 1.32 V | CI ad7f068 | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | vwl_phase_margin | at least 60 deg | 74.5 deg | ff | sim vwl_loop | met |
 | vbl_phase_margin | at least 60 deg | 87.7 deg | sf | sim vbl_loop | met |
 | vrd_phase_margin (project row) | at least 60 deg | 71.2 deg | ss | sim vrd_loop | met |
 | vbp_phase_margin (project row) | at least 60 deg | 92.4 deg | tt | sim vbp_loop | met |
 | bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | sim bias_start | met |
-| wake | at most 20 ns | 50.2 ns (18.2 ns at ss, 24.4 to 32.1 ns elsewhere) | ff | sim wake | open, see section 2.5 |
+| wake | at most 20 ns | 50.2 ns (18.3 ns at ss, 24.4 to 32.1 ns elsewhere) | ff | CI ad7f068 | open, see section 2.5 |
 | por_release | 0.6 to 1.0 V | 0.708 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | sim por | met |
-| por_preset | 0 errors | 0 | every corner, both ramps | CI | met |
+| por_preset | 0 errors | 0 | every corner, both ramps | CI ad7f068 | met |
 | model_access, logic and flow rows | | not built yet | | | open |
-| read_typical (project row) | 0 read errors | 0 (5.67 ns, 8.4 mV on the extracted column) | tt | sim read | met |
-| write_typical (project row) | 0 bit errors | 0 on the extracted column | tt | sim column | met |
-| write_flip (project row) | flip within 0.7 of its pulse | no flip at ss, 1.05 at sf, 0.68 at tt, 0.70 at fs (extracted column) | ss, sf | sim column | open |
+| read_typical (project row) | 0 read errors | 0 on the extracted column | tt | CI ad7f068 | met |
+| write_typical (project row) | 0 bit errors | 0 on the extracted column | tt | CI ad7f068 | met |
+| write_flip (project row) | flip within 0.7 of its pulse | no flip at ss, 1.05 at sf, 0.703 at fs, 0.68 at tt (extracted column) | ss, sf, fs | CI ad7f068 | open |
 
-The CI sign-off run of commit e9dda95 took 57 minutes on 8 cores and 353
-CPU-minutes. The run of commit 4063cab (marked CI 4063cab) took 48 minutes and 290
-CPU-minutes; in it stability, the loops, por_preset, read_typical and
-write_typical held, the planted fault was caught, and read_access,
-sense_errors and write_flip gave no value at ss because no read or write
-completes there. Every row that is not met, and every part of the specification
-not built yet, stands in `signoff/pending` with its reason.
+In the CI run of commit ad7f068 stability, the four loops, the power
+detector rows, bias_start, read_typical and write_typical held, and the
+planted write fault was caught. The macro now wakes in tens of nanoseconds,
+so the pattern rows give 2 bit errors at tt against 48 before, but the reads
+at 1.08 V fail at both temperature ends at every corner and the writes fail
+at ss. Every row that is not met, and every part of the specification not
+built yet, stands in `signoff/pending` with its reason.
 
 ### 2.1 Pattern
 
