@@ -122,18 +122,18 @@ C {lab_pin.sym} 680 1600 0 0 {name=l76 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 720 1630 0 1 {name=l77 sig_type=std_logic lab=IBR}
 C {lab_pin.sym} 720 1600 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {sense bias ota} 770 1590 0 0 0.2 0.2 {}
-T {reference divider, VDD x 0.325, compensated so REF lands on its level when the footer closes} 0 1760 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=108e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {reference divider, VDD x 0.361, so V_BL is 0.78 V at 1.08 V for the write of 1, compensated so REF lands on its level when the footer closes} 0 1760 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=102.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1930 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 1990 0 0 {name=l80 sig_type=std_logic lab=REF}
-C {sg13g2_pr/rhigh.sym} 380 1960 0 0 {name=RBOT w=0.5e-6 l=52e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 380 1960 0 0 {name=RBOT w=0.5e-6 l=57.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 1930 0 0 {name=l81 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 380 1990 0 0 {name=l82 sig_type=std_logic lab=FOOT}
-C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CTOP model=cap_cmim w=43u l=43u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CTOP model=cap_cmim w=45.5u l=45.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1930 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 1990 0 0 {name=l84 sig_type=std_logic lab=REF}
 T {capacitors in the inverse ratio of the resistors} 770 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 1960 0 0 {name=CBOT model=cap_cmim w=62.3u l=62.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1960 0 0 {name=CBOT model=cap_cmim w=60.5u l=60.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1930 0 0 {name=l85 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1020 1990 0 0 {name=l86 sig_type=std_logic lab=FOOT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1960 0 0 {name=MFOOT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -175,11 +175,11 @@ C {sg13g2_pr/cap_cmim.sym} 380 2680 0 0 {name=CRES model=cap_cmim w=154u l=154u 
 C {lab_pin.sym} 380 2650 0 0 {name=l110 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 380 2710 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {35 pF on the rail, always; a write returns up to 1.1 pC within 2 ns} 450 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=109.5u l=109.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=90.8u l=90.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2650 0 0 {name=l112 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2710 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {18 pF held at VSS in standby; with the switch junctions the rail lands at 0.646 VDD, between its levels at tt and ss} 770 2670 0 0 0.2 0.2 {}
-T {wake by charge sharing: the rail, held at VDD in standby, is joined to the discharged CWAKE at EN and lands near 0.65 VDD} 0 2840 0 0 0.25 0.25 {}
+T {wake by charge sharing: the rail, held at VDD in standby, is joined to the discharged CWAKE at EN and lands near 0.72 VDD} 0 2840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 3040 0 0 {name=MCLAMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3010 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 3040 0 0 {name=l115 sig_type=std_logic lab=EN}
