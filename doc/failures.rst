@@ -618,3 +618,21 @@ signoff/moclatch.toml macro --corner tt --at vdd=1.2``, schematic). The
 figure must not rise. Its source was not found: a hand run of the same deck
 with the logic's supply on a zero-volt source stopped with timestep too small
 at 144 ns.
+
+1.7 PMOS-strong cell
+--------------------
+
+**False latch in the lumped row cells.** The first read bench at ss, -40 C
+and 1.08 V with the cell PMOS at 4 um x 0.3 um held the critical row's WL_RW
+at 0.89 V before the read and at 1.05 V during it, so every value read wrong
+(sense0_mv -142). array_load shorted the DN node of its eight cells holding 0
+to WLRW, as if MN1 always held it there. With WLRW high, MP2A turned off and
+MN2A pulled DNB0 down, and the eight strong PMOS of MP1A then drove WLRW
+towards VDD against the wordline driver, a latch that no real cell has because
+MN1 opens once DNB falls (waveforms of a hand run of the read bench). Each
+lumped group is now one wide cell with its own DN0 or DNB1 node and its MN1 or
+MN2, and an initial condition sets only the low node of each, so the state
+holds at any supply. The read at ss, -40 C then gives signals of the right sign
+(sense0 10.9 mV, sense1 19.2 mV), but both 0s still read as 1 (``signoff sim
+signoff/moclatch.toml read --corner ss --samples 0 --at temp=-40``, extracted
+sense column).
