@@ -10,8 +10,9 @@ its severity, the fix taken or the reason for none, and the test or run that
 covers it. R1 to R11 came from the first review of the plan, C1 to C3 from the
 second, N1 to N5 from simulation of the first cut, and F1 to F11 and G1 to G5
 from the review of the first cut and of the changed plan, P1 to P3 from
-the layout and the crossing runs, and S1 to S3 from the reads at the cold
-corner. Where the covering run is not built yet, the item stands in
+the layout and the crossing runs, S1 to S3 from the reads at the cold
+corner, and H1 to H7 and I1 to I7 from the review of the corner work and of
+the changed sense path and cell. Where the covering run is not built yet, the item stands in
 signoff/pending.
 
 .. table:: Findings
@@ -125,4 +126,40 @@ signoff/pending.
    S3   CSA mirror mismatch at I0 near 40 uA a side is a serious   None yet: I0 near the cell current, or an offset sense_errors row (pending)
         current offset of one or two microamperes, and             sampled and cancelled in each read
         every sense_errors sample misreads
+   H1   NMOS-strong cell: V_WL at 0.316 V against a      serious   PMOS-strong cell, 4 um x 0.3 um PMOS over the    stability row at every corner; read bench prints
+        0.335 V threshold at ss, -40 C, a 0 cell reads             2 um x 0.85 um NMOS, V_WL at 60% between the     I_C at ss, -40 C; cell table in doc/devices.rst
+        0.46 uA and 134 mV of read room go unused                  replica trips
+   H2   EQ release kicks CSO - CSOB by 9 to 20 mV        serious   Larger cell current (H1) and the kick held to    read bench prints each value's signal and the
+        towards a 1 at -40 C, as large as a 0's signal             10% of the smaller signal                        EQ kick at every corner and end
+   H3   Drawn column wiring moves the VSA decision by    serious   Floor-plan redraw of the sense stages with       extracted pair capacitances from the layout
+        more than 10 mV (0.93 against 0.08 fF onto one             mirrored, shielded pairs (the next layout        run; read bench on the extracted column
+        VSA output)                                                work; pending)
+   H4   Fixed I0 of about 70 uA is 100 times the cell    serious   I0 from a replica of the cell at V_WL, 2 to 4    sense_errors row; macro bench prints read_pc,
+        current at ss, its offsets move the signal by              times its I_C, and a regulated bitline clamp     write_pc and idle_ma at tt; power row (model,
+        10 to 75 mV, and a read cycle draws 36.2 pC                                                                 pending)
+   H5   Lowered bitline takes 4.2 ns to come within      serious   Lowered bitline within 20 mV of V_BL 1 ns after  column bench prints the fall time and flip
+        20 mV of V_BL at ss, -40 C, and neither write              enable, higher V_WL from H1                      ratio at every corner (write_flip)
+        flips in its pulse
+   H6   V_WL droops 36.4 mV and V_BL rises 58.9 mV in    serious   Rail buffers that restore each access within     project rows vwl_droop and vbl_rise on the macro
+        the macro at tt, beyond 20 and 30 mV                       the cycle                                        and column_pattern benches at every corner
+   H7   pattern_column has no bench, so 15 of the 16     serious   column_pattern bench: 16 words of the critical   column_pattern bench at every corner
+        words of the critical column are never checked             column, shared blocks in transistors, the other
+                                                                   columns as loads of real devices
+   I1   An offset current integrates over T1 + T2 while  serious   I0 sources and MN5 to MN8 sized for that ratio;  sense_errors row; sense path offset printed from
+        a 1 integrates I_R over T1 only, leaving a 1               offset printed from a mismatch run               a short mismatch run at ss and ff
+        about 3.5 sigma
+   I2   16 columns switching on kick the shared I0 gate  serious   Bias lines held within 10% through the switch-on read bench prints I0 over I_C at EQ fall and
+        line and VBP while the window integrates                                                                    at SAE
+   I3   In a write of 1 MN1 passes WL_RW to DN only up   serious   V_BL at 0.722 VDD, 0.78 V at 1.08 V, with the    column bench prints the flip ratio of both
+        to V_BL minus its threshold, so with V_BL at               inverter on V_BL still tripping below V_WL       writes at every corner; stability bench prints
+        0.70 V DN stops near 0.36 V                                                                                 V_BL and write stability
+   I4   272 cells leak 2.4 uA at ff, 105 C, 1.32 V       serious   Standby split rebuilt from measured figures;     standby bench from the settled state (standby
+        against their 0.6 uA share, whatever the PMOS              retention point and NMOS size as recorded        pending)
+                                                                   attempts in the standby work
+   I5   A read replica fed from the tracking I0 would    minor     The read-level replica of vwl_gen stays on the   wake bench at ss and ff
+        pull V_WL down with it                                     buffered read level VRD
+   I6   The PMOS-strong cell gains little at a fixed 44% serious   V_WL placed as high as read stability allows,    stability row at every corner; read bench prints
+        between the trips, which balances ss only                  I_C at ss at least 2 uA, V_BL by I3              I_C at ss
+   I7   At ff, 105 C, 1.32 V each low side carries up to minor     Wordline pull-downs, REFSET driver and footer    read bench at ff prints the WL_W, REFSET and VSSA
+        1.6 mA and needs about 12 Ohm for 20 mV                    sized for it                                     low levels at SAE
    ==== ================================================ ========= ================================================ ================================================
