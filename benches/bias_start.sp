@@ -20,7 +20,7 @@ ren vdd en 100
 vibr ibr ibr_in 0
 xvbl  en vbl ibw ibr_in vdd 0 vbl_gen
 xvwl  en vbl vrd ibw vwl vdd 0 vwl_gen
-xbias en vwl ibr vrd vpc vbi vbp vdd 0 sense_bias
+xbias en ibr vrd vpc vbi vbp vdd 0 sense_bias
 
 .tran 1n {tstop} 0 {min(ramp_us*2n, 20n)}
 

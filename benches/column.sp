@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 
 xvbl  vdd vbl ibw ibr vdd 0 vbl_gen
 xvwl  vdd vbl vrd ibw vwl vdd 0 vwl_gen
-xbias vdd vwl ibr vrd vpc vbi vbp vdd 0 sense_bias
+xbias vdd ibr vrd vpc vbi vbp vdd 0 sense_bias
 xfoot vdd vssa vdd 0 array_foot
 xpor  rset vssa refset rst_n vdd 0 por
 

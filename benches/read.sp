@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 
 xvbl  vdd vbl ibw ibr vdd 0 vbl_gen
 xvwl  vdd vbl vrd ibw vwl vdd 0 vwl_gen
-xbias vdd vwl ibr vrd vpc vbi vbp vdd 0 sense_bias
+xbias vdd ibr vrd vpc vbi vbp vdd 0 sense_bias
 xfoot vdd vssa vdd 0 array_foot
 xpor  rset vssa refset rst_n vdd 0 por
 
@@ -186,33 +186,10 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran q_d find v(qd) at={tstart+14.5n}
 * ngspice's max() takes a failed measure as 1, so the edges are also added
 * with a zero weight, which makes the access time fail with any of them.
-* cell and I0 currents of column a (0 on zeros), by the extracted device
-* names: X2 is MN2 of cell 15, X120 the I0 source MPB1 on BL
-.meas tran t_eq when v(eqs)='vdd/2' fall=1 td={tstart-1n}
-.save all @n.xa.x2.nsg13_lv_nmos[ids] @n.xa.x120.nsg13_lv_pmos[ids] @n.xbias.xmncr1.nsg13_lv_nmos[ids]
-.meas tran ic find @n.xa.x2.nsg13_lv_nmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran i0_sae find @n.xa.x120.nsg13_lv_pmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran i0_eq find @n.xa.x120.nsg13_lv_pmos[ids] when v(eqs)='vdd/2' fall=1 td={tstart-1n}
-.meas tran ic_replica find @n.xbias.xmncr1.nsg13_lv_nmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran ic_ua param='ic*1e6'
-.meas tran ic_replica_ua param='ic_replica*1e6'
-.meas tran i0_sae_ua param='abs(i0_sae)*1e6'
-.meas tran i0_eq_ua param='abs(i0_eq)*1e6'
-.meas tran i0_ratio_sae param='i0_sae_ua/ic_ua'
-.meas tran i0_ratio_eq param='i0_eq_ua/ic_ua'
-
-* low sides at SAE
-.meas tran wlw find v(WLW15) when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran refset_low find v(refset) when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran vssa_low find v(vssa) when v(sae)='vdd/10' rise=1 td={tstart-1n}
-
 .meas tran access_ns param='max(max(t_a,t_b),max(t_c,t_d))*1e9-t_wl*1e9+0*(t_a+t_b+t_c+t_d)'
 .meas tran read_errors param='(q_a>vdd/2)+(q_b>vdd/2)+(q_c<vdd/2)+(q_d<vdd/2)'
 .meas tran sense0_mv param='min(csob_a-cso_a,csob_b-cso_b)*1e3'
 .meas tran sense1_mv param='min(cso_c-csob_c,cso_d-csob_d)*1e3'
 .meas tran sense_mv param='min(sense0_mv,sense1_mv)'
-.meas tran wlw_mv param='wlw*1e3'
-.meas tran refset_mv param='refset_low*1e3'
-.meas tran vssa_mv param='vssa_low*1e3'
 
 .end

@@ -11,7 +11,7 @@ vbl_loop  phase margin of the write bitline level loop
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xvwl  en vbl vrd ibw vwl vdd 0 vwl_gen
-xbias en vwl ibr vrd vpc vbi vbp vdd 0 sense_bias
+xbias en ibr vrd vpc vbi vbp vdd 0 sense_bias
 
 * ------------------------------------------------------------------------------
 * Loop broken at the inverting input of the ota, behind the divider

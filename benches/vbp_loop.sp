@@ -16,7 +16,7 @@ xvwl en vbl vrd ibw vwl vdd 0 vwl_gen
 * ------------------------------------------------------------------------------
 * Loop broken at the gate of MP5D, which takes the place of the VBP loop
 * ------------------------------------------------------------------------------
-xbias en vwl ibr vrd vpc vbi vbp vdd 0 fb sense_bias_vbp_open
+xbias en ibr vrd vpc vbi vbp vdd 0 fb sense_bias_vbp_open
 lbreak vbp fb 1e12
 cinject fb drive 1
 vdrive drive 0 0 ac 1

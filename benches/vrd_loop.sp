@@ -16,7 +16,7 @@ xvwl en vbl vrd ibw vwl vdd 0 vwl_gen
 * ------------------------------------------------------------------------------
 * Loop broken at the gate of MN1
 * ------------------------------------------------------------------------------
-xbias en vwl ibr vrd vpc vbi vbp vdd 0 srd fb sense_bias_open
+xbias en ibr vrd vpc vbi vbp vdd 0 srd fb sense_bias_open
 lbreak srd fb 1e12
 cinject fb drive 1
 vdrive drive 0 0 ac 1

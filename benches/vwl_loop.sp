@@ -11,7 +11,7 @@ vwl_loop  phase margin of the wordline level loop
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xvbl  en vbl ibw ibr vdd 0 vbl_gen
-xbias en vwl ibr vrd vpc vbi vbp vdd 0 sense_bias
+xbias en ibr vrd vpc vbi vbp vdd 0 sense_bias
 xfoot en vssa vdd 0 array_foot
 
 * ------------------------------------------------------------------------------

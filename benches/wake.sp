@@ -19,7 +19,7 @@ vivw vdd vddwl 0
 visb vdd vddsb 0
 xvbl  en vbl ibw ibr vddbl 0 vbl_gen
 xvwl  en vbl vrd ibw vwl vddwl 0 vwl_gen
-xbias en vwl ibr vrd vpc vbi vbp vddsb 0 sense_bias
+xbias en ibr vrd vpc vbi vbp vddsb 0 sense_bias
 xfoot en vssa vdd 0 array_foot
 
 * ------------------------------------------------------------------------------

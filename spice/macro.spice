@@ -18,7 +18,7 @@
 * shared blocks
 xvbl  EN VBL IBW IBR VDD_GEN VSS vbl_gen
 xvwl  EN VBL VRD IBW VWL VDD_GEN VSS vwl_gen
-xbias EN VWL IBR VRD VPC VBI VBP VDD_BIAS VSS sense_bias
+xbias EN IBR VRD VPC VBI VBP VDD_BIAS VSS sense_bias
 xfoot EN VSSA VDD_POR VSS_FOOT array_foot
 xpor  RSET VSSA REFSET RST_N VDD_POR VSS por
 

@@ -6,7 +6,6 @@ S {}
 E {}
 T {sense_bias.sch  CSA bias, read level loop and read level rail} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} 40 -340 0 0 {name=p1 lab=EN}
-C {iopin.sym} 40 -330 0 0 {name=p11 lab=VWL}
 C {iopin.sym} 40 -320 0 0 {name=p2 lab=IBR}
 C {iopin.sym} 40 -300 0 0 {name=p3 lab=VRD}
 C {iopin.sym} 40 -270 0 0 {name=p10 lab=VPC}
@@ -14,13 +13,18 @@ C {iopin.sym} 40 -280 0 0 {name=p4 lab=VBI}
 C {iopin.sym} 40 -260 0 0 {name=p5 lab=VBP}
 C {iopin.sym} 40 -240 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 40 -220 0 0 {name=p7 lab=VSS}
-T {I0 bias: a column copy whose current the cell replicas at V_WL set} 0 -60 0 0 0.25 0.25 {}
+T {I0 bias: thirty-two times the reference current} 0 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=IBR}
 C {lab_pin.sym} 220 30 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=IBR}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
 T {takes the bias current from vbl_gen} 290 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNI l=1u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VBI}
+C {lab_pin.sym} 420 30 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=IBR}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPSD l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=SD}
@@ -29,10 +33,10 @@ C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
 T {copy of the column source switch} 690 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPDI l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l13 lab=SD}
-C {lab_pin.sym} 820 30 0 1 {name=l14 lab=XR}
+C {lab_pin.sym} 820 30 0 1 {name=l14 lab=VBI}
 C {lab_pin.sym} 780 0 0 0 {name=l15 lab=VBI}
 C {lab_pin.sym} 820 0 0 1 {name=l16 lab=VDD}
-T {equal to the column source, drain on a replica bitline} 890 -20 0 0 0.2 0.2 {}
+T {equal to the column source} 890 -20 0 0 0.2 0.2 {}
 T {read level reference: 8.3% below VDD, 100 mV at 1.2 V, so the I0 sources stay near saturation} 0 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 200 150 0 0 {name=RT w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 120 0 1 {name=l17 lab=VDD}
@@ -47,13 +51,13 @@ C {lab_pin.sym} 620 120 0 1 {name=l21 lab=RBOT}
 C {lab_pin.sym} 620 180 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 580 150 0 0 {name=l23 lab=EN}
 C {lab_pin.sym} 620 150 0 1 {name=l24 lab=VSS}
-T {read level replica at full scale: the I0 source into copies of MP5 and MP7; VPC, its bitline, precharges the columns at their own read level. A 16 um source is no half copy of the 32 um one in the kit models}  0 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPSR l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {read level replica at half scale: half the I0 source into one MP5; VPC, its bitline, precharges the columns at their own read level} 0 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPSR l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} 220 330 0 1 {name=l202 lab=SR}
 C {lab_pin.sym} 180 300 0 0 {name=l203 lab=ENB}
 C {lab_pin.sym} 220 300 0 1 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPBR l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPBR l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l205 lab=SR}
 C {lab_pin.sym} 420 330 0 1 {name=l206 lab=VPC}
 C {lab_pin.sym} 380 300 0 0 {name=l207 lab=VBI}
@@ -89,12 +93,18 @@ C {lab_pin.sym} 420 570 0 1 {name=l229 lab=SRD}
 C {lab_pin.sym} 420 630 0 1 {name=l230 lab=VSS}
 C {lab_pin.sym} 380 600 0 0 {name=l231 lab=IBR}
 C {lab_pin.sym} 420 600 0 1 {name=l232 lab=VSS}
-T {VBP: two MP5 widths at 4 I_C, the density of MP5 at I0/2, diode-connected from the read level rail} 0 690 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MP5D l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VBP: half of MP5 at I0/4, diode-connected from the read level rail, so VBP needs no loop and follows VRD within a few ns} 0 690 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MP5D l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 1 {name=l233 lab=VRD}
 C {lab_pin.sym} 220 780 0 1 {name=l234 lab=VBP}
 C {lab_pin.sym} 180 750 0 0 {name=l235 lab=VBP}
 C {lab_pin.sym} 220 750 0 1 {name=l236 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNBD l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 1 {name=l237 lab=VBP}
+C {lab_pin.sym} 420 780 0 1 {name=l238 lab=BDS}
+C {lab_pin.sym} 380 750 0 0 {name=l239 lab=IBR}
+C {lab_pin.sym} 420 750 0 1 {name=l240 lab=VSS}
+T {quarter of MNI} 490 730 0 0 0.2 0.2 {}
 T {read level rail: follows VREF, so it does not wait for the bitlines on VPC at wake} 0 1140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MNT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l91 lab=TL}
@@ -200,7 +210,7 @@ C {lab_pin.sym} 420 870 0 1 {name=l301 lab=BDS}
 C {lab_pin.sym} 420 930 0 1 {name=l302 lab=VSS}
 C {lab_pin.sym} 380 900 0 0 {name=l303 lab=EN}
 C {lab_pin.sym} 420 900 0 1 {name=l304 lab=VSS}
-T {footer: cuts the leakage of the VBP replicas in standby} 490 880 0 0 0.2 0.2 {}
+T {footer: cuts the leakage of MNBD, which both replicas would otherwise carry in standby} 490 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=MPHS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 1 {name=l305 lab=VDD}
 C {lab_pin.sym} 1420 1830 0 1 {name=l306 lab=AH}
@@ -221,66 +231,3 @@ C {lab_pin.sym} 1020 1980 0 1 {name=l314 lab=VBP}
 C {lab_pin.sym} 980 1950 0 0 {name=l315 lab=EN}
 C {lab_pin.sym} 1020 1950 0 1 {name=l316 lab=VDD}
 T {VBP at VDD in standby, so the kick starts from a known level} 1090 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPCR1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l601 lab=XR}
-C {lab_pin.sym} 1220 30 0 1 {name=l602 lab=VBI}
-C {lab_pin.sym} 1180 0 0 0 {name=l603 lab=VBP}
-C {lab_pin.sym} 1220 0 0 1 {name=l604 lab=VDD}
-T {copies of MP5 and MP7 close the loop onto VBI} 1290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPCR2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l605 lab=XR}
-C {lab_pin.sym} 1420 30 0 1 {name=l606 lab=VBI}
-C {lab_pin.sym} 1380 0 0 0 {name=l607 lab=VBP}
-C {lab_pin.sym} 1420 0 0 1 {name=l608 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNCR1 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l609 lab=VBI}
-C {lab_pin.sym} 1620 30 0 1 {name=l610 lab=VSS}
-C {lab_pin.sym} 1580 0 0 0 {name=l611 lab=VWL}
-C {lab_pin.sym} 1620 0 0 1 {name=l612 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNCR2 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l613 lab=VBI}
-C {lab_pin.sym} 1820 30 0 1 {name=l614 lab=VSS}
-C {lab_pin.sym} 1780 0 0 0 {name=l615 lab=VWL}
-C {lab_pin.sym} 1820 0 0 1 {name=l616 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNCR3 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l617 lab=VBI}
-C {lab_pin.sym} 2020 30 0 1 {name=l618 lab=VSS}
-C {lab_pin.sym} 1980 0 0 0 {name=l619 lab=VWL}
-C {lab_pin.sym} 2020 0 0 1 {name=l620 lab=VSS}
-T {four cell NMOS at V_WL, so the column source, which sees less drain voltage, carries two to three times I_C} 1690 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPIH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=l621 lab=VDD}
-C {lab_pin.sym} 2220 30 0 1 {name=l622 lab=VBI}
-C {lab_pin.sym} 2180 0 0 0 {name=l623 lab=EN}
-C {lab_pin.sym} 2220 0 0 1 {name=l624 lab=VDD}
-T {VBI at VDD in standby} 2290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNBR1 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 720 0 1 {name=l625 lab=VBP}
-C {lab_pin.sym} 420 780 0 1 {name=l626 lab=BDS}
-C {lab_pin.sym} 380 750 0 0 {name=l627 lab=VWL}
-C {lab_pin.sym} 420 750 0 1 {name=l628 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNBR2 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 720 0 1 {name=l629 lab=VBP}
-C {lab_pin.sym} 620 780 0 1 {name=l630 lab=BDS}
-C {lab_pin.sym} 580 750 0 0 {name=l631 lab=VWL}
-C {lab_pin.sym} 620 750 0 1 {name=l632 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MNBR3 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 720 0 1 {name=l633 lab=VBP}
-C {lab_pin.sym} 820 780 0 1 {name=l634 lab=BDS}
-C {lab_pin.sym} 780 750 0 0 {name=l635 lab=VWL}
-C {lab_pin.sym} 820 750 0 1 {name=l636 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MNCR4 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l701 lab=VBI}
-C {lab_pin.sym} 2420 30 0 1 {name=l702 lab=VSS}
-C {lab_pin.sym} 2380 0 0 0 {name=l703 lab=VWL}
-C {lab_pin.sym} 2420 0 0 1 {name=l704 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MNBR4 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 720 0 1 {name=l705 lab=VBP}
-C {lab_pin.sym} 1020 780 0 1 {name=l706 lab=BDS}
-C {lab_pin.sym} 980 750 0 0 {name=l707 lab=VWL}
-C {lab_pin.sym} 1020 750 0 1 {name=l708 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MP7R l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l801 lab=VPC}
-C {lab_pin.sym} 1020 330 0 1 {name=l802 lab=NRD}
-C {lab_pin.sym} 980 300 0 0 {name=l803 lab=VBP}
-C {lab_pin.sym} 1020 300 0 1 {name=l804 lab=VDD}
