@@ -186,10 +186,89 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran q_d find v(qd) at={tstart+14.5n}
 * ngspice's max() takes a failed measure as 1, so the edges are also added
 * with a zero weight, which makes the access time fail with any of them.
+* cell and I0 currents of column a (0 on zeros), by the extracted device
+* names: X2 is MN2 of cell 15, X120 the I0 source MPB1 on BL
+.meas tran t_eq when v(eqs)='vdd/2' fall=1 td={tstart-1n}
+.save all @n.xa.x2.nsg13_lv_nmos[ids] @n.xa.x120.nsg13_lv_pmos[ids]
+.meas tran ic find @n.xa.x2.nsg13_lv_nmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran i0_sae find @n.xa.x120.nsg13_lv_pmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran i0_eq find @n.xa.x120.nsg13_lv_pmos[ids] when v(eqs)='vdd/2' fall=1 td={tstart-1n}
+.meas tran ic_ua param='ic*1e6'
+.meas tran i0_sae_ua param='abs(i0_sae)*1e6'
+.meas tran i0_eq_ua param='abs(i0_eq)*1e6'
+.meas tran i0_ratio_sae param='i0_sae_ua/ic_ua'
+.meas tran i0_ratio_eq param='i0_eq_ua/ic_ua'
+
+* low sides at SAE
+.meas tran wlw find v(WLW15) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+* REFSET rises to stop the reference at the end of T1, so its low side is
+* taken at EQ fall, while the reference cells conduct
+.meas tran refset_low find v(refset) when v(eqs)='vdd/2' fall=1 td={tstart-1n}
+.meas tran vssa_low find v(vssa) when v(sae)='vdd/10' rise=1 td={tstart-1n}
+
 .meas tran access_ns param='max(max(t_a,t_b),max(t_c,t_d))*1e9-t_wl*1e9+0*(t_a+t_b+t_c+t_d)'
 .meas tran read_errors param='(q_a>vdd/2)+(q_b>vdd/2)+(q_c<vdd/2)+(q_d<vdd/2)'
 .meas tran sense0_mv param='min(csob_a-cso_a,csob_b-cso_b)*1e3'
 .meas tran sense1_mv param='min(cso_c-csob_c,cso_d-csob_d)*1e3'
 .meas tran sense_mv param='min(sense0_mv,sense1_mv)'
+.meas tran wlw_mv param='wlw*1e3'
+.meas tran refset_mv param='refset_low*1e3'
+.meas tran vssa_mv param='vssa_low*1e3'
+
+* ------------------------------------------------------------------------------
+* Equaliser release kick
+* ------------------------------------------------------------------------------
+* The kick of each column is the step of CSO - CSOB in the 0.5 ns after EQ
+* falls less the step of the 0.5 ns that follow, which the integration alone
+* makes. It is printed over the smaller signal at SAE. The times of EQ fall
+* and SAE are taken again here, because the measures above are not vectors.
+.control
+let kick_pct = -999
+run
+let half = v(vdd)[0]/2
+let tenth = v(vdd)[0]/10
+meas tran t_release when v(eqs)=$&half fall=1 td=14n
+meas tran t_sense when v(sae)=$&tenth rise=1 td=14n
+let da = v(cs_a) - v(csb_a)
+let db = v(cs_b) - v(csb_b)
+let dc = v(cs_c) - v(csb_c)
+let dd = v(cs_d) - v(csb_d)
+let t_half = t_release + 0.5n
+let t_full = t_release + 1n
+meas tran ka0 find da at=$&t_release
+meas tran ka1 find da at=$&t_half
+meas tran ka2 find da at=$&t_full
+meas tran kb0 find db at=$&t_release
+meas tran kb1 find db at=$&t_half
+meas tran kb2 find db at=$&t_full
+meas tran kc0 find dc at=$&t_release
+meas tran kc1 find dc at=$&t_half
+meas tran kc2 find dc at=$&t_full
+meas tran kd0 find dd at=$&t_release
+meas tran kd1 find dd at=$&t_half
+meas tran kd2 find dd at=$&t_full
+meas tran sa find da at=$&t_sense
+meas tran sb find db at=$&t_sense
+meas tran sc find dc at=$&t_sense
+meas tran sd find dd at=$&t_sense
+let kick_a = abs(2*ka1 - ka0 - ka2)
+let kick_b = abs(2*kb1 - kb0 - kb2)
+let kick_c = abs(2*kc1 - kc0 - kc2)
+let kick_d = abs(2*kd1 - kd0 - kd2)
+let kick_ab = (kick_a + kick_b + abs(kick_a - kick_b))/2
+let kick_cd = (kick_c + kick_d + abs(kick_c - kick_d))/2
+let kick_mv = 1e3*(kick_ab + kick_cd + abs(kick_ab - kick_cd))/2
+let small_ab = (abs(sa) + abs(sb) - abs(abs(sa) - abs(sb)))/2
+let small_cd = (abs(sc) + abs(sd) - abs(abs(sc) - abs(sd)))/2
+let small_mv = 1e3*(small_ab + small_cd - abs(small_ab - small_cd))/2
+let kick_pct = 100*kick_mv/small_mv
+if kick_pct < -900
+  echo "error: release kick not measured"
+  quit 1
+end
+echo "kick_mv = $&kick_mv"
+echo "kick_pct = $&kick_pct"
+quit 0
+.endc
 
 .end
