@@ -636,3 +636,25 @@ holds at any supply. The read at ss, -40 C then gives signals of the right sign
 (sense0 10.9 mV, sense1 19.2 mV), but both 0s still read as 1 (``signoff sim
 signoff/moclatch.toml read --corner ss --samples 0 --at temp=-40``, extracted
 sense column).
+
+**Tracking I0 behind a plain common gate.** A first tracking I0 took VBI from
+a copy of the 32 um x 1 um column source whose drain sat on a replica bitline,
+through copies of MP5 and MP7, with four cell NMOS at V_WL pulling on it, and
+VBP from a 16 um diode sunk by four more replicas. It set I0 at 2.0 to 3.8
+times I_C over the corners (2.46 uA of I_C and 5.0 to 5.8 uA of I0 at ss,
+-40 C), but every column then read its own stored data rather than the
+addressed cell: +69 and +75 mV for a 0 and a 1 on the column of zeros, -82
+and -4.5 mV on the column of ones (read bench at ss, -40 C, 1.08 V, extracted
+column). BL on the column of zeros relaxed from 1.014 to 0.955 V over 9 ns. A
+bitline with 15 high cell nodes carries about 400 fF (hand estimate), and a
+common gate at a few microamperes gives it an input resistance of nVt/I0,
+5 to 15 kOhm at ss, so the time constant exceeds the 4.6 ns window and the
+cell current charges its own bitline instead of CSO. CSO and CSOB also sat at
+0.28 to 0.48 V, where the NMOS-input VSA decides nothing, so it misread
+-103 mV of the right sign. The attempt was reverted to the fixed I0. The
+tracking I0 needs a regulated clamp whose loop gain, not I0, sets the bitline
+input resistance; a hand estimate puts its amplifier at 0.2 to 2 mS for a
+loop stable from 30 to 400 fF, tens of microamperes per bitline, which must
+still fit the power row. A 16 um source at the same VBI also carried 16.7 uA
+at 78 mV against 8.6 uA at 102 mV for the 32 um one at ss, -40 C, so a
+replica of the column source must be a full-size copy.
