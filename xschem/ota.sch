@@ -91,18 +91,18 @@ C {lab_pin.sym} 400 1570 0 1 {name=l53 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 360 1600 0 0 {name=l54 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 400 1630 0 1 {name=l55 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 400 1600 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l57 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 680 1600 0 0 {name=l58 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 720 1630 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1600 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1600 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1600 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 1570 0 1 {name=l61 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1000 1600 0 0 {name=l62 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1040 1630 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 1600 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {current subtraction: each output diode carries the pair imbalance plus I0} 0 1760 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1960 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1960 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1930 0 1 {name=l65 sig_type=std_logic lab=MIRP}
 C {lab_pin.sym} 40 1960 0 0 {name=l66 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 80 1990 0 1 {name=l67 sig_type=std_logic lab=VSS}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 720 1930 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 1960 0 0 {name=l74 sig_type=std_logic lab=MIRP}
 C {lab_pin.sym} 720 1990 0 1 {name=l75 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 720 1960 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1960 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1960 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 1930 0 1 {name=l77 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1000 1960 0 0 {name=l78 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1040 1990 0 1 {name=l79 sig_type=std_logic lab=VSS}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1360 1930 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 1960 0 0 {name=l82 sig_type=std_logic lab=MIRP}
 C {lab_pin.sym} 1360 1990 0 1 {name=l83 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1360 1960 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1960 0 0 {name=M10 l=1u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1960 0 0 {name=M10 l=2u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 1930 0 1 {name=l85 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1640 1960 0 0 {name=l86 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1680 1990 0 1 {name=l87 sig_type=std_logic lab=VSS}

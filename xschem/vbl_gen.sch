@@ -104,7 +104,7 @@ C {lab_pin.sym} 1040 1270 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 1240 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {pulls the pmos gates down until BIASN rises} 1090 1230 0 0 0.2 0.2 {}
 T {bias outputs} 0 1400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1600 0 0 {name=MIO l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1600 0 0 {name=MIO l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 1570 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 1600 0 0 {name=l68 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 80 1630 0 1 {name=l69 sig_type=std_logic lab=IBO}
@@ -123,17 +123,17 @@ C {lab_pin.sym} 720 1630 0 1 {name=l77 sig_type=std_logic lab=IBR}
 C {lab_pin.sym} 720 1600 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {sense bias ota} 770 1590 0 0 0.2 0.2 {}
 T {reference divider, VDD x 0.361, so V_BL is 0.78 V at 1.08 V for the write of 1, compensated so REF lands on its level when the footer closes} 0 1760 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=102.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=101.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1930 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 1990 0 0 {name=l80 sig_type=std_logic lab=REF}
-C {sg13g2_pr/rhigh.sym} 380 1960 0 0 {name=RBOT w=0.5e-6 l=57.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 380 1960 0 0 {name=RBOT w=0.5e-6 l=58.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 1930 0 0 {name=l81 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 380 1990 0 0 {name=l82 sig_type=std_logic lab=FOOT}
-C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CTOP model=cap_cmim w=45.5u l=45.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CTOP model=cap_cmim w=45.77u l=45.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1930 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 1990 0 0 {name=l84 sig_type=std_logic lab=REF}
 T {capacitors in the inverse ratio of the resistors} 770 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 1960 0 0 {name=CBOT model=cap_cmim w=60.5u l=60.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1960 0 0 {name=CBOT model=cap_cmim w=60.29u l=60.29u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1930 0 0 {name=l85 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1020 1990 0 0 {name=l86 sig_type=std_logic lab=FOOT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1960 0 0 {name=MFOOT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

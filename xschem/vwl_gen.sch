@@ -29,39 +29,24 @@ C {lab_pin.sym} 80 690 0 1 {name=l9 sig_type=std_logic lab=VRD}
 C {lab_pin.sym} 40 720 0 0 {name=l10 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 80 750 0 1 {name=l11 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 80 720 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {3 read replicas, 16 uA each at tt} 130 710 0 0 0.2 0.2 {}
+T {one PMOS over two NMOS: the trip falls by a PTAT step that follows the cell flip at 105 C} 130 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 720 0 0 {name=MNR1 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 690 0 1 {name=l13 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 360 720 0 0 {name=l14 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 400 750 0 1 {name=l15 sig_type=std_logic lab=RSR}
 C {lab_pin.sym} 400 720 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 720 0 0 {name=MPR2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 690 0 1 {name=l17 sig_type=std_logic lab=VRD}
-C {lab_pin.sym} 680 720 0 0 {name=l18 sig_type=std_logic lab=READTRIP}
-C {lab_pin.sym} 720 750 0 1 {name=l19 sig_type=std_logic lab=READTRIP}
-C {lab_pin.sym} 720 720 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 720 0 0 {name=MNR2 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 690 0 1 {name=l21 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 1000 720 0 0 {name=l22 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 1040 750 0 1 {name=l23 sig_type=std_logic lab=RSR}
 C {lab_pin.sym} 1040 720 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 720 0 0 {name=MPR3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 690 0 1 {name=l25 sig_type=std_logic lab=VRD}
-C {lab_pin.sym} 1320 720 0 0 {name=l26 sig_type=std_logic lab=READTRIP}
-C {lab_pin.sym} 1360 750 0 1 {name=l27 sig_type=std_logic lab=READTRIP}
-C {lab_pin.sym} 1360 720 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 720 0 0 {name=MNR3 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 690 0 1 {name=l29 sig_type=std_logic lab=READTRIP}
-C {lab_pin.sym} 1640 720 0 0 {name=l30 sig_type=std_logic lab=READTRIP}
-C {lab_pin.sym} 1680 750 0 1 {name=l31 sig_type=std_logic lab=RSR}
-C {lab_pin.sym} 1680 720 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {write replica, cell devices powered from VBL} 0 880 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1080 0 0 {name=MPW1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 1050 0 1 {name=l33 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 40 1080 0 0 {name=l34 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 80 1110 0 1 {name=l35 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 80 1080 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {8 write replicas, about 1 uA each at tt} 130 1070 0 0 0.2 0.2 {}
+T {2 write replicas, 4 uA each at tt and 11 uA at ff, 105 C; eight pulled V_BL 66 mV low there} 130 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 1080 0 0 {name=MNW1 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1050 0 1 {name=l37 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 360 1080 0 0 {name=l38 sig_type=std_logic lab=WRITETRIP}
@@ -77,79 +62,19 @@ C {lab_pin.sym} 1040 1050 0 1 {name=l45 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 1000 1080 0 0 {name=l46 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 1040 1110 0 1 {name=l47 sig_type=std_logic lab=RSW}
 C {lab_pin.sym} 1040 1080 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1080 0 0 {name=MPW3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 1050 0 1 {name=l49 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 1320 1080 0 0 {name=l50 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1360 1110 0 1 {name=l51 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1360 1080 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1080 0 0 {name=MNW3 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1050 0 1 {name=l53 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1640 1080 0 0 {name=l54 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1680 1110 0 1 {name=l55 sig_type=std_logic lab=RSW}
-C {lab_pin.sym} 1680 1080 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1240 0 0 {name=MPW4 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 1210 0 1 {name=l57 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 40 1240 0 0 {name=l58 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 80 1270 0 1 {name=l59 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 80 1240 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 1240 0 0 {name=MNW4 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 1210 0 1 {name=l61 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 360 1240 0 0 {name=l62 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 400 1270 0 1 {name=l63 sig_type=std_logic lab=RSW}
-C {lab_pin.sym} 400 1240 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1240 0 0 {name=MPW5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1210 0 1 {name=l65 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 680 1240 0 0 {name=l66 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 720 1270 0 1 {name=l67 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 720 1240 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1240 0 0 {name=MNW5 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1210 0 1 {name=l69 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1000 1240 0 0 {name=l70 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1040 1270 0 1 {name=l71 sig_type=std_logic lab=RSW}
-C {lab_pin.sym} 1040 1240 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1240 0 0 {name=MPW6 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 1210 0 1 {name=l73 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 1320 1240 0 0 {name=l74 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1360 1270 0 1 {name=l75 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1360 1240 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1240 0 0 {name=MNW6 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1210 0 1 {name=l77 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1640 1240 0 0 {name=l78 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1680 1270 0 1 {name=l79 sig_type=std_logic lab=RSW}
-C {lab_pin.sym} 1680 1240 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1400 0 0 {name=MPW7 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 1370 0 1 {name=l81 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 40 1400 0 0 {name=l82 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 80 1430 0 1 {name=l83 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 80 1400 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 1400 0 0 {name=MNW7 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 1370 0 1 {name=l85 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 360 1400 0 0 {name=l86 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 400 1430 0 1 {name=l87 sig_type=std_logic lab=RSW}
-C {lab_pin.sym} 400 1400 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1400 0 0 {name=MPW8 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1370 0 1 {name=l89 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 680 1400 0 0 {name=l90 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 720 1430 0 1 {name=l91 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 720 1400 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1400 0 0 {name=MNW8 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1370 0 1 {name=l93 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1000 1400 0 0 {name=l94 sig_type=std_logic lab=WRITETRIP}
-C {lab_pin.sym} 1040 1430 0 1 {name=l95 sig_type=std_logic lab=RSW}
-C {lab_pin.sym} 1040 1400 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {V_WL reference at 60% of the way from the write trip to the read trip: the PMOS-strong cell leaves write room to spare, and read current at ss, -40 C needs V_WL high} 0 1560 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 60 1760 0 0 {name=RMIDR w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 60 1760 0 0 {name=RMIDR w=0.5e-6 l=286e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1730 0 0 {name=l97 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 60 1790 0 0 {name=l98 sig_type=std_logic lab=MID}
 T {3 MOhm in all, so the weak write replica is loaded by under 60 nA} 130 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 380 1760 0 0 {name=RMIDW w=0.5e-6 l=600e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 380 1760 0 0 {name=RMIDW w=0.5e-6 l=714e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 1730 0 0 {name=l99 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 380 1790 0 0 {name=l100 sig_type=std_logic lab=WRITETRIP}
-C {sg13g2_pr/cap_cmim.sym} 700 1760 0 0 {name=CMIDR model=cap_cmim w=23.8u l=23.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1760 0 0 {name=CMIDR model=cap_cmim w=26.35u l=26.35u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1730 0 0 {name=l101 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 700 1790 0 0 {name=l102 sig_type=std_logic lab=MID}
 T {capacitors in the inverse ratio of the resistors} 770 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 1760 0 0 {name=CMIDW model=cap_cmim w=22.1u l=22.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1760 0 0 {name=CMIDW model=cap_cmim w=18.97u l=18.97u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1730 0 0 {name=l103 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 1790 0 0 {name=l104 sig_type=std_logic lab=WRITETRIP}
 T {MID lands on its level when the replicas start} 1090 1750 0 0 0.2 0.2 {}
