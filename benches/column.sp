@@ -190,6 +190,19 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran vbl_low min v(vbl) from={tstart} to={tstart+19n}
 .meas tran vbl_droop_mv param='max(vbl_high-vbl_start,vbl_start-vbl_low)*1e3'
 
+* Fall of each lowered bitline, from WR_EN to within 20 mV of V_BL, and
+* its lowest point against V_BL during the write
+.meas tran fall_a trig v(wr_en) val='vdd/2' rise=1 td={tstart} targ par('v(blb_a)-v(vbl)') val=0.02 fall=1 td={tstart}
+.meas tran fall_b trig v(wr_en) val='vdd/2' rise=1 td={tstart} targ par('v(blb_b)-v(vbl)') val=0.02 fall=1 td={tstart}
+.meas tran fall_c trig v(wr_en) val='vdd/2' rise=1 td={tstart} targ par('v(bl_c)-v(vbl)') val=0.02 fall=1 td={tstart}
+.meas tran fall_d trig v(wr_en) val='vdd/2' rise=1 td={tstart} targ par('v(bl_d)-v(vbl)') val=0.02 fall=1 td={tstart}
+.meas tran under_a min par('v(blb_a)-v(vbl)') from={tstart} to={tstart+19n}
+.meas tran under_b min par('v(blb_b)-v(vbl)') from={tstart} to={tstart+19n}
+.meas tran under_c min par('v(bl_c)-v(vbl)') from={tstart} to={tstart+19n}
+.meas tran under_d min par('v(bl_d)-v(vbl)') from={tstart} to={tstart+19n}
+.meas tran bl_fall_ns param='max(max(fall_a,fall_b),max(fall_c,fall_d))*1e9+0*(fall_a+fall_b+fall_c+fall_d)'
+.meas tran bl_under_mv param='-min(min(under_a,under_b),min(under_c,under_d))*1e3'
+
 * Flip time of each written cell from its wordline edge, against that pulse.
 * A 1 over 0 flips on WL_RW and a 0 over 1 on WL_W. The edges are taken at
 * 0.15 VDD, about half of V_WL.

@@ -13,7 +13,7 @@ module pulse_timer #(
     parameter int TS_CELLS = 2,     // SAE high
     parameter int TE_CELLS = 1,     // REFSET held after REF falls
     parameter int TW_CELLS = 2,     // bitline lowered
-    parameter int TP_CELLS = 16,    // each wordline pulse of a write
+    parameter int TP_CELLS = 17,    // each wordline pulse of a write
     parameter int TG_CELLS = 1,     // gap between the write pulses
     parameter int TH_CELLS = 4      // longest ungated run of the write chain
 ) (

@@ -129,6 +129,98 @@ foreach drain $body_drains {
     }
 }
 
+# ------------------------------------------------------------------------------
+# Candidate cells at ss, -40 C, 1.08 V and in retention at ff, 105 C, 1.32 V
+# ------------------------------------------------------------------------------
+# Each cell is placed as the generators would place it: the bitlines at the
+# read level of sense_bias and at V_BL (their levels at ss in the stability
+# bench), V_WL 40 mV under the cell's own read trip. The trips come from a
+# 200 us wordline ramp, since the cell regenerates on nanoamperes at ss.
+
+set cell_sizes {
+    4 0.3 2   0.85
+    2 0.6 2   0.85
+    6 0.3 2   0.85
+    8 0.5 2   0.85
+    3 0.2 2   0.85
+    4 0.3 2.4 0.7
+    4 0.3 1.6 1.06
+}
+set read_level  0.98
+set write_level 0.79
+set read_room   0.040
+
+proc cell_lines {wp lp wn ln} {
+    list ".subckt trial BL BLB WLRW WLW VDD" \
+        "xmp1 dn dnb blb vdd sg13_lv_pmos w=${wp}u l=${lp}u ng=1 m=1" \
+        "xmn1 dn dnb wlrw 0 sg13_lv_nmos w=${wn}u l=${ln}u ng=1 m=1" \
+        "xmp2 dnb dn bl vdd sg13_lv_pmos w=${wp}u l=${lp}u ng=1 m=1" \
+        "xmn2 dnb dn wlw 0 sg13_lv_nmos w=${wn}u l=${ln}u ng=1 m=1" ".ends"
+}
+
+proc run_deck {path lines} {
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+    catch {exec ngspice -b $path 2>@1} text
+    return $text
+}
+
+set cell_rows {}
+foreach {wp lp wn ln} $cell_sizes {
+    set tag [string map {. p} "${wp}_${lp}_${wn}_${ln}"]
+    set slow [list "* cell $tag" \
+        ".lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" \
+        ".temp -40" "vdd vdd 0 1.08" {*}[cell_lines $wp $lp $wn $ln]]
+
+    # Trips
+    set lines [list {*}$slow "vrd rd 0 $read_level" "vbl wb 0 $write_level" \
+        "vramp ramp 0 pwl(0 0 200u 0.7)" \
+        "xr rd rd ramp 0 vdd trial" "xw wb vdd ramp 0 vdd trial" \
+        ".ic v(xr.dn)=0 v(xr.dnb)=$read_level v(xw.dn)=0 v(xw.dnb)=$write_level" \
+        ".control" "set num_threads=1" "tran 50n 200u 0 100n" \
+        "meas tran trip_read find v(ramp) when v(xr.dnb)=[expr {$read_level / 2}] fall=1" \
+        "meas tran trip_write find v(ramp) when v(xw.dnb)=[expr {$write_level / 2}] fall=1" \
+        ".endc" ".end"]
+    set text [run_deck $work/cell-$tag-trips.sp $lines]
+    set trip_read  [measure $text trip_read]
+    set trip_write [measure $text trip_write]
+    set vwl [expr {$trip_read - $read_room}]
+
+    # Read current, threshold with body effect at the V_WL source, write flip
+    set lines [list {*}$slow "vrd rd 0 $read_level" "vbl wb 0 $write_level" \
+        "vwl wl 0 $vwl" "vsense ic 0 0" "xi rd rd wl ic vdd trial" \
+        ".ic v(xi.dn)=0 v(xi.dnb)=$read_level" \
+        "vgate g 0 0" "vsource s 0 $vwl" "xt vdd g s 0 sg13_lv_nmos w=${wn}u l=${ln}u ng=1 m=1" \
+        "vpulse p 0 pwl(0 0 1n 0 1.05n $vwl 11n $vwl 11.05n 0)" "xf wb vdd p 0 vdd trial" \
+        ".ic v(xf.dn)=0 v(xf.dnb)=$write_level" \
+        ".control" "set num_threads=1" \
+        "dc vgate 0 1.08 1m" \
+        "meas dc vgate_t when i(vsource)=[expr {-1e-7 * $wn / $ln}]" \
+        "tran 5p 20n 0 20p uic" \
+        "meas tran read_current find i(vsense) at=20n" \
+        "meas tran flip trig v(p) val=0.16 rise=1 targ v(xf.dn) val=0.54 rise=1" \
+        ".endc" ".end"]
+    set text [run_deck $work/cell-$tag-read.sp $lines]
+    set vt_body [expr {[measure $text vgate_t] - $vwl}]
+    set read_current [expr {abs([measure $text read_current])}]
+    set flip [measure $text flip]
+
+    # Retention: bitlines at 0.6 V, VSSA at 0.30 V, current into VSSA
+    set lines [list "* retention $tag" \
+        ".lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff" \
+        ".temp 105" "vdd vdd 0 1.32" {*}[cell_lines $wp $lp $wn $ln] \
+        "vbl bl 0 0.6" "vssa ssa 0 0.30" "xc bl bl ssa ssa vdd trial" \
+        ".nodeset v(xc.dn)=0.3 v(xc.dnb)=0.6" \
+        ".control" "set num_threads=1" "op" "print i(vssa)" ".endc" ".end"]
+    set text [run_deck $work/cell-$tag-retention.sp $lines]
+    if {![regexp -line {^i\(vssa\)\s*=\s*(\S+)} $text -> leak] || ![string is double -strict $leak]} {
+        puts stderr "devices.tcl: no retention current in $work/cell-$tag-retention.sp"
+        exit 1
+    }
+    lappend cell_rows [list $wp $lp $wn $ln $trip_read $trip_write $vwl $vt_body $read_current $flip [expr {abs($leak)}]]
+}
+
 # Tables
 puts [format "%-5s %-3s %6s %8s %11s %11s %12s" type cnr l_um vt_mV ioff_pA_um id05_uA_um sigma_mV@1.7]
 foreach row $rows {
@@ -144,3 +236,13 @@ foreach row $body_rows {
     lassign $row drain length currents
     puts [format "%8.2f %6.2f %s" $drain $length [join [lmap current $currents {format %9.1f [expr {$current * 1e12}]}] ""]]
 }
+
+puts ""
+puts "cells at ss, -40 C, 1.08 V (bitlines at $read_level V and $write_level V, V_WL [expr {$read_room * 1e3}] mV under the read trip); retention at ff, 105 C, 1.32 V"
+puts [format "%-13s %-13s %8s %8s %8s %8s %9s %8s %9s" pmos_um nmos_um trip_rd trip_wr vwl vt_body ic_uA flip_ns leak_nA]
+foreach row $cell_rows {
+    lassign $row wp lp wn ln trip_read trip_write vwl vt_body read_current flip leak
+    puts [format "%-13s %-13s %8.4f %8.4f %8.4f %8.4f %9.3f %8.3f %9.2f" "$wp x $lp" "$wn x $ln" \
+        $trip_read $trip_write $vwl $vt_body [expr {$read_current * 1e6}] [expr {$flip * 1e9}] [expr {$leak * 1e9}]]
+}
+

@@ -109,7 +109,7 @@ C {lab_pin.sym} 80 1570 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 1600 0 0 {name=l68 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 80 1630 0 1 {name=l69 sig_type=std_logic lab=IBO}
 C {lab_pin.sym} 80 1600 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {own ota, four times the vwl_gen ota for the write replica load} 130 1590 0 0 0.2 0.2 {}
+T {own ota, eight times the vwl_gen ota: the write replicas draw 23 uA at ff, 105 C} 130 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 1600 0 0 {name=MIW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 1600 0 0 {name=l72 sig_type=std_logic lab=BIASP}
@@ -122,18 +122,18 @@ C {lab_pin.sym} 680 1600 0 0 {name=l76 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 720 1630 0 1 {name=l77 sig_type=std_logic lab=IBR}
 C {lab_pin.sym} 720 1600 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {sense bias ota} 770 1590 0 0 0.2 0.2 {}
-T {reference divider, VDD x 0.361, so V_BL is 0.78 V at 1.08 V for the write of 1, compensated so REF lands on its level when the footer closes} 0 1760 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=101.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {reference divider, VDD x 0.363, so V_BL is 0.79 V at 1.08 V: V_WL plus the cell NMOS threshold with body effect plus 50 mV at ss, -40 C; compensated so REF lands on its level when the footer closes} 0 1760 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=101.95e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1930 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 1990 0 0 {name=l80 sig_type=std_logic lab=REF}
-C {sg13g2_pr/rhigh.sym} 380 1960 0 0 {name=RBOT w=0.5e-6 l=58.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 380 1960 0 0 {name=RBOT w=0.5e-6 l=58.05e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 1930 0 0 {name=l81 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 380 1990 0 0 {name=l82 sig_type=std_logic lab=FOOT}
-C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CTOP model=cap_cmim w=45.77u l=45.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CTOP model=cap_cmim w=45.6u l=45.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1930 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 1990 0 0 {name=l84 sig_type=std_logic lab=REF}
 T {capacitors in the inverse ratio of the resistors} 770 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 1960 0 0 {name=CBOT model=cap_cmim w=60.29u l=60.29u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1960 0 0 {name=CBOT model=cap_cmim w=60.42u l=60.42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1930 0 0 {name=l85 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1020 1990 0 0 {name=l86 sig_type=std_logic lab=FOOT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1960 0 0 {name=MFOOT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -86,12 +86,12 @@ C {lab_pin.sym} 1420 180 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 1380 150 0 0 {name=l55 lab=S0N}
 C {lab_pin.sym} 1420 150 0 1 {name=l56 lab=VSS}
 T {follower gate: one PMOS threshold below V_BL, biased only in writes} 0 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 450 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 450 0 0 {name=MRP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 420 0 1 {name=l57 lab=VBL}
 C {lab_pin.sym} 220 480 0 1 {name=l58 lab=VG}
 C {lab_pin.sym} 180 450 0 0 {name=l59 lab=VG}
 C {lab_pin.sym} 220 450 0 1 {name=l60 lab=VDD}
-T {one eighth of M13} 290 430 0 0 0.2 0.2 {}
+T {a quarter of M13, so M13 carries 20 uA once BL is at V_BL; one eighth left BL 79 mV under V_BL at ss} 290 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MRN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 420 0 1 {name=l61 lab=VG}
 C {lab_pin.sym} 420 480 0 1 {name=l62 lab=VSS}
@@ -99,34 +99,34 @@ C {lab_pin.sym} 380 450 0 0 {name=l63 lab=WR_EN}
 C {lab_pin.sym} 420 450 0 1 {name=l64 lab=VSS}
 T {about 5 uA} 490 430 0 0 0.2 0.2 {}
 T {lowering paths stop near V_BL by themselves, then the rail holds them} 0 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M13 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l65 lab=BL}
 C {lab_pin.sym} 220 630 0 1 {name=l66 lab=N13}
 C {lab_pin.sym} 180 600 0 0 {name=l67 lab=VG}
 C {lab_pin.sym} 220 600 0 1 {name=l68 lab=VDD}
-T {moves 0.64 pF by 0.4 V in 0.7 ns} 290 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 um: a column of ones hangs 1.1 pF on the lowered bitline} 290 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=M15 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 1 {name=l69 lab=N13}
 C {lab_pin.sym} 220 780 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 180 750 0 0 {name=l71 lab=S1}
 C {lab_pin.sym} 220 750 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l73 lab=VBL}
 C {lab_pin.sym} 420 630 0 1 {name=l74 lab=BL}
 C {lab_pin.sym} 380 600 0 0 {name=l75 lab=S1N}
 C {lab_pin.sym} 420 600 0 1 {name=l76 lab=VDD}
-T {final settle onto the rail} 490 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {final settle onto the rail and the 20 uA of M13} 490 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M14 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l77 lab=BLB}
 C {lab_pin.sym} 620 630 0 1 {name=l78 lab=N14}
 C {lab_pin.sym} 580 600 0 0 {name=l79 lab=VG}
 C {lab_pin.sym} 620 600 0 1 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=M16 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 720 0 1 {name=l81 lab=N14}
 C {lab_pin.sym} 620 780 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 580 750 0 0 {name=l83 lab=S0}
 C {lab_pin.sym} 620 750 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M12 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l85 lab=VBL}
 C {lab_pin.sym} 820 630 0 1 {name=l86 lab=BLB}
 C {lab_pin.sym} 780 600 0 0 {name=l87 lab=S0N}
