@@ -196,9 +196,9 @@ foreach {wp lp wn ln} $cell_sizes {
         ".ic v(xf.dn)=0 v(xf.dnb)=$write_level" \
         ".control" "set num_threads=1" \
         "dc vgate 0 1.08 1m" \
-        "meas dc vgate_t when i(vsource)=[expr {-1e-7 * $wn / $ln}]" \
+        "meas dc vgate_t when i(vsource)=[expr {1e-7 * $wn / $ln}]" \
         "tran 5p 20n 0 20p uic" \
-        "meas tran read_current find i(vsense) at=20n" \
+        "meas tran read_current find i(vsense) at=19n" \
         "meas tran flip trig v(p) val=0.16 rise=1 targ v(xf.dn) val=0.54 rise=1" \
         ".endc" ".end"]
     set text [run_deck $work/cell-$tag-read.sp $lines]

@@ -91,6 +91,7 @@ C {lab_pin.sym} 400 1570 0 1 {name=l53 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 360 1600 0 0 {name=l54 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 400 1630 0 1 {name=l55 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 400 1600 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {4 um x 2 um: the NMOS mirror pairs set most of the input offset} 770 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l57 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 680 1600 0 0 {name=l58 sig_type=std_logic lab=LEFT}

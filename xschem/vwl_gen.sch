@@ -46,7 +46,7 @@ C {lab_pin.sym} 80 1050 0 1 {name=l33 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 40 1080 0 0 {name=l34 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 80 1110 0 1 {name=l35 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 80 1080 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {2 write replicas, 4 uA each at tt and 11 uA at ff, 105 C; eight pulled V_BL 66 mV low there} 130 1070 0 0 0.2 0.2 {}
+T {2 write replicas of 4 uA at tt and 11 uA at ff, 105 C. Eight pulled V_BL 66 mV low there} 130 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 1080 0 0 {name=MNW1 l=0.85u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1050 0 1 {name=l37 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 360 1080 0 0 {name=l38 sig_type=std_logic lab=WRITETRIP}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1040 1050 0 1 {name=l45 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 1000 1080 0 0 {name=l46 sig_type=std_logic lab=WRITETRIP}
 C {lab_pin.sym} 1040 1110 0 1 {name=l47 sig_type=std_logic lab=RSW}
 C {lab_pin.sym} 1040 1080 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {V_WL reference at 71% of the way from the write trip to the stepped read trip, which puts every corner within 10 mV of its read limit and ss, -40 C at it} 0 1560 0 0 0.25 0.25 {}
+T {V_WL reference at 71% of the way from the write trip to the stepped read trip. Read stability is lowest at ss, -40 C, where the read current needs V_WL high} 0 1560 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 60 1760 0 0 {name=RMIDR w=0.5e-6 l=286e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1730 0 0 {name=l97 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 60 1790 0 0 {name=l98 sig_type=std_logic lab=MID}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 200 2130 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 380 2120 0 0 {name=CDEC model=cap_cmim w=184u l=184u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 2090 0 0 {name=l114 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 380 2150 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {50 pF on the rail, always: a write pulse charges about 0.3 pC of cell nodes, and 25 pF let V_WL sag 11 mV under WL_W at ss} 450 2110 0 0 0.2 0.2 {}
+T {50 pF on the rail, always. A write pulse charges about 0.3 pC of cell nodes, and 25 pF let V_WL sag 11 mV under WL_W at ss} 450 2110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 2120 0 0 {name=CWAKE model=cap_cmim w=100.4u l=100.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2090 0 0 {name=l116 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2150 0 0 {name=l117 sig_type=std_logic lab=VSS}

@@ -91,7 +91,7 @@ C {lab_pin.sym} 220 420 0 1 {name=l57 lab=VBL}
 C {lab_pin.sym} 220 480 0 1 {name=l58 lab=VG}
 C {lab_pin.sym} 180 450 0 0 {name=l59 lab=VG}
 C {lab_pin.sym} 220 450 0 1 {name=l60 lab=VDD}
-T {a quarter of M13, so M13 carries 20 uA once BL is at V_BL; one eighth left BL 79 mV under V_BL at ss} 290 430 0 0 0.2 0.2 {}
+T {a quarter of M13, so M13 carries about 20 uA once BL is at V_BL. One eighth left BL 79 mV under V_BL at ss} 290 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MRN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 420 0 1 {name=l61 lab=VG}
 C {lab_pin.sym} 420 480 0 1 {name=l62 lab=VSS}
