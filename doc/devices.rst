@@ -119,10 +119,11 @@ higher V_WL). The table compares it with the landed cell.
    ============================ ============ ============ ============= =============
 
 The landed cell's figures are its first 20 samples of the 200-sample runs of
-section 5, which use the same seeds. V_WL and flip are the ranges over the samples. The 6 um PMOS lifts V_WL by
-about 11 mV at ss, which the one-cell deck turns into 27% more read
-current, for the same stability and a slightly slower flip. It was not run in
-the column bench and is not landed, because its V_BL must rise to 0.80 V.
+section 5, which use the same seeds. V_WL and flip are the ranges over the
+samples. The 6 um PMOS lifts V_WL by about 11 mV at ss, which the one-cell
+deck turns into 27% more read current, for the same stability and a slightly
+slower flip. It was not run in the column bench and is not landed, because
+its V_BL must rise to 0.80 V.
 
 4 Wordline and write bitline levels
 ===================================
@@ -165,8 +166,8 @@ V_WL is placed as high as read stability allows at ss, which is the corner
 where the margin is lowest and where read current matters. Each millivolt of
 V_WL at ss is worth about 2.2% of I_C in the one-cell deck. Raising V_WL by
 3 mV at ss would bring mean - 3 sigma there to about 22 mV and give about 7%
-more read current, and would miss the 4-sigma stretch row (about 0.28 against 0.25).
-The landed level meets both rows at every corner.
+more read current, and would miss the 4-sigma stretch row (about 0.28
+against 0.25). The landed level meets both rows at every corner.
 
 4.2 V_BL
 --------
@@ -227,9 +228,9 @@ flips in 6.0 ns at ss (mean of the samples) and in 1.38 ns at ff.
 A write lowers one bitline through a PMOS follower M13 (M14) of 16 um whose
 gate sits one replica threshold under V_BL, and the 8 um switch M11 (M12)
 settles it onto the rail. The replica MRP is a quarter of the follower, so
-the follower still carries 20 uA when the bitline reaches V_BL and M11
+the follower still carries about 20 uA when the bitline reaches V_BL, and M11
 returns it from the rail. With one eighth, as before, the follower carried
-40 uA there and left the bitline 79 mV under V_BL at ss. Each wordline pulse
+about 40 uA there and left the bitline 79 mV under V_BL at ss. Each wordline pulse
 of a write is 17 delay cells long, one more than before.
 
 The table gives the column bench at each corner (``signoff sim
@@ -244,22 +245,26 @@ bitline under V_BL.
    Corner Bit    WL_RW      Flip of 1 Flip of 0 Flip   Fall    Undershoot V_BL
           errors pulse (ns) (ns)      (ns)      ratio  (ns)    (mV)       droop (mV)
    ====== ====== ========== ========= ========= ====== ======= ========== ==========
-   tt     0      6.16       1.89      2.13      0.348  1.50    19.1       13.7
-   ss     0      7.82       6.79      7.70      0.994  2.08    18.1       9.9
-   ff     0      5.51       1.12      1.32      0.241  1.21    15.5       17.6
-   sf     0      6.74       3.38      4.02      0.604  1.74    17.3       13.8
-   fs     0      8.20       2.64      2.76      0.339  2.05    13.4       12.9
+   tt     0      6.16       1.90      2.19      0.358  1.50    19.0       13.7
+   ss     0      7.82       6.88      7.80      1.007  2.08    17.9       9.9
+   ff     0      5.51       1.13      1.34      0.246  1.21    15.5       17.6
+   sf     0      6.74       3.40      4.11      0.618  1.74    17.3       13.8
+   fs     0      8.20       2.65      2.85      0.350  2.05    13.4       12.9
    ====== ====== ========== ========= ========= ====== ======= ========== ==========
 
 The unselected cells of row 14 and the reference cells hold at every corner.
 At ss the write meets its bit errors with no margin: the 0 over 1 completes
-after its pulse (flip ratio 0.99), and the bitline takes 2.1 ns, not 1 ns,
-to come within 20 mV of V_BL. The flip is slow because the written node
+after its pulse (flip ratio 1.01, the written node at 0.47 V against the
+0.54 V threshold when the bench reads it), and the bitline takes 2.1 ns, not
+1 ns, to come within 20 mV of V_BL. A 50 pF V_WL capacitor in place of
+25 pF brought the ratio to 0.99 (V_WL sagged 11 mV under WL_W with 25 pF),
+but it slowed the wake of V_WL at ss from 101 to 313 ns (wake bench), so
+it is not landed. The flip is slow because the written node
 falls from V_BL while the node that drives its NMOS follows it down through
-the other NMOS, whose gate it is. A lower V_BL would shorten that swing:
-the one-cell deck flips in 5.62 ns with the bitline at 0.70 V and in
-5.94 ns at 0.79 V, so the 50 mV of headroom of section 2 costs write speed
-rather than giving it.
+the other NMOS, whose gate it is. A lower V_BL would shorten that swing.
+A scratch one-cell deck (ss, -40 C, V_WL 0.3885 V) flips in 5.62 ns with
+the bitline at 0.70 V and in 5.94 ns at 0.79 V, so the 50 mV of headroom of
+section 2 costs write speed rather than giving it.
 
 7 lv devices
 ============

@@ -70,11 +70,11 @@ T {3 MOhm in all, so the weak write replica is loaded by under 60 nA} 130 1750 0
 C {sg13g2_pr/rhigh.sym} 380 1760 0 0 {name=RMIDW w=0.5e-6 l=714e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 1730 0 0 {name=l99 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 380 1790 0 0 {name=l100 sig_type=std_logic lab=WRITETRIP}
-C {sg13g2_pr/cap_cmim.sym} 700 1760 0 0 {name=CMIDR model=cap_cmim w=26.35u l=26.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1760 0 0 {name=CMIDR model=cap_cmim w=27.43u l=27.43u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1730 0 0 {name=l101 sig_type=std_logic lab=READTRIP}
 C {lab_pin.sym} 700 1790 0 0 {name=l102 sig_type=std_logic lab=MID}
-T {capacitors in the inverse ratio of the resistors} 770 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 1760 0 0 {name=CMIDW model=cap_cmim w=18.97u l=18.97u m=1 spiceprefix=X}
+T {capacitors in the exact inverse ratio of the resistors} 770 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 1760 0 0 {name=CMIDW model=cap_cmim w=17.36u l=17.36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1730 0 0 {name=l103 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 1790 0 0 {name=l104 sig_type=std_logic lab=WRITETRIP}
 T {MID lands on its level when the replicas start} 1090 1750 0 0 0.2 0.2 {}
@@ -91,14 +91,14 @@ C {lab_pin.sym} 40 2150 0 0 {name=l110 sig_type=std_logic lab=IBW}
 C {lab_pin.sym} 200 2090 0 1 {name=l111 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 200 2110 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 2130 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 380 2120 0 0 {name=CDEC model=cap_cmim w=184u l=184u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 2120 0 0 {name=CDEC model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 2090 0 0 {name=l114 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 380 2150 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {50 pF on the rail, always. A write pulse charges about 0.3 pC of cell nodes, and 25 pF let V_WL sag 11 mV under WL_W at ss} 450 2110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2120 0 0 {name=CWAKE model=cap_cmim w=100.4u l=100.4u m=1 spiceprefix=X}
+T {25 pF on the rail, always; less leaves the loop under 60 degrees at tt} 450 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2120 0 0 {name=CWAKE model=cap_cmim w=71u l=71u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2090 0 0 {name=l116 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2150 0 0 {name=l117 sig_type=std_logic lab=VSS}
-T {15 pF held at VDD in standby, in step with CDEC; the rail lands near 0.28 VDD, and the ota adds the rest} 770 2110 0 0 0.2 0.2 {}
+T {7.6 pF held at VDD in standby; the rail lands near 0.28 VDD, and the ota adds the rest} 770 2110 0 0 0.2 0.2 {}
 T {wake by charge sharing: CWAKE, held at VDD in standby, is joined to the discharged rail at EN and lands it within a few tens of mV of its level} 0 2280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2480 0 0 {name=MPRE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 2450 0 1 {name=l118 sig_type=std_logic lab=VDD}

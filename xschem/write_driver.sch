@@ -104,7 +104,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l65 lab=BL}
 C {lab_pin.sym} 220 630 0 1 {name=l66 lab=N13}
 C {lab_pin.sym} 180 600 0 0 {name=l67 lab=VG}
 C {lab_pin.sym} 220 600 0 1 {name=l68 lab=VDD}
-T {16 um: a column of ones hangs 1.1 pF on the lowered bitline} 290 580 0 0 0.2 0.2 {}
+T {16 um: the bitline of a column of ones carries the high node of every cell} 290 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=M15 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 1 {name=l69 lab=N13}
 C {lab_pin.sym} 220 780 0 1 {name=l70 lab=VSS}
