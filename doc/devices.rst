@@ -221,6 +221,9 @@ the 4-sigma stretch is sigma / (margin - 20 mV), at most 0.25. Read
 stability is the smaller margin at every corner, and it is lowest at ss.
 The sigma of the margin is 3.9 to 4.2 mV. The written cell of the bench
 flips in 6.0 ns at ss (mean of the samples) and in 1.38 ns at ff.
+The runs were made on commit 689ba10. The later change of the V_WL
+capacitors leaves the nominal figures of the bench unchanged at every
+corner (nominal runs at 1.08 V).
 
 6 Write
 =======
