@@ -11,7 +11,7 @@ LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/sense_column.spice
 LAYOUT  := $(BUILD)/layout/sense_column.gds
 
-BENCH_INC := $(BUILD)/bench/macro_pattern.inc
+BENCH_INC := $(BUILD)/bench/macro_pattern.inc $(BUILD)/bench/column_pattern.inc
 
 .PHONY: all netlists logic benches layout test clean
 .NOTPARALLEL:
@@ -106,6 +106,11 @@ MACRO_ROWS ?= 15
 $(BUILD)/bench/macro_pattern.inc: benches/macro_pattern.tcl Makefile
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@ $(MACRO_ROWS)
+
+# All 16 words of the critical column in both passes
+$(BUILD)/bench/column_pattern.inc: benches/column_pattern.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) $< $@
 
 # Each block's share of the standby current, for the record. Its zero-volt
 # sources make the run three times as slow as the standby bench, so it stays
