@@ -35,6 +35,10 @@ xcq13 q13 0 cap_cmim w=4u l=4u
 xcq14 q14 0 cap_cmim w=4u l=4u
 xcq15 q15 0 cap_cmim w=4u l=4u
 
+* reltol relaxed to 1e-3 as in the macro bench. At 2e-3 and 4e-3, and with
+* trtol=30 and a 10 ns tmax, the run stops with a time step too small just
+* before the power detector releases REFSET; trtol=15 and itl4=30 leave every
+* time point unchanged.
 .option reltol=1e-3
 .tran 20p {tstop} 0 2n
 
