@@ -112,6 +112,17 @@ $(BUILD)/bench/column_pattern.inc: benches/column_pattern.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@
 
+# All 16 words of the critical column, for the record at one corner
+# (CORNER=ss). A run takes about 106 CPU-minutes, over the 30 of one CI run, so
+# the bench stays out of the sign-off configuration until its points are cut.
+CORNER ?= tt
+.PHONY: column-pattern
+column-pattern: all
+	@mkdir -p $(BUILD)/pattern
+	{ cat signoff/moclatch.toml; printf '%s\n' '' '[[bench]]' 'name = "column_pattern"' \
+	  'deck = "benches/column_pattern.sp"' 'minutes = 150'; } > $(BUILD)/pattern/moclatch.toml
+	signoff sim $(BUILD)/pattern/moclatch.toml column_pattern --corner $(CORNER) -j 1
+
 # Each block's share of the standby current, for the record. Its zero-volt
 # sources make the run three times as slow as the standby bench, so it stays
 # out of the sign-off configuration and CI.
