@@ -658,3 +658,96 @@ loop stable from 30 to 400 fF, tens of microamperes per bitline, which must
 still fit the power row. A 16 um source at the same VBI also carried 16.7 uA
 at 78 mV against 8.6 uA at 102 mV for the 32 um one at ss, -40 C, so a
 replica of the column source must be a full-size copy.
+
+**V_BL sag at the hot corners.** With V_WL at a fixed 60% between the replica
+trips, V_BL sagged to 0.74 V at fs and 0.71 V at ff, because the eight write
+replicas of vwl_gen drew 11.5 uA each from the V_BL rail at ff, 105 C and
+overloaded its ota. The write replicas are now two, and the V_BL ota runs at
+twice its bias (MIO 4 um). V_BL then sits at 0.773 to 0.789 V over the
+corners at 1.08 V (stability bench, nominal, schematic).
+
+**A held V_BL breaks the fixed fraction.** Once V_BL no longer sagged, the 60%
+fraction left the hot corners read-limited (about 28 mV of read stability at
+ff and fs, estimated from the levels, not a bench run), and the read level sagged
+60 mV under three read replicas. The read replica is now one cell PMOS over
+two cell NMOS in series, which lowers its trip by a step that grows with
+temperature (20 mV at ss, 51 mV at ff) as the cell's own flip point does, and
+V_WL sits at 71.4% of the way from the write trip to that trip (RMIDR and
+RMIDW 286u and 714u, capacitors in the exact inverse ratio). Stability at
+mean - 3 sigma of 200 samples is then 33.4, 25.2, 37.1, 28.7 and 32.9 mV at
+tt, ss, ff, sf and fs (``signoff sim signoff/moclatch.toml stability --corner
+C``, schematic, at 1.08 V), and a 0 cell at ss, -40 C conducts about 2.9 uA.
+
+**Ota offset in the level spread.** The offset of the shared ota set most of
+the sample spread of both levels, and the 4-sigma stretch row gave 0.289 at
+ss. Its NMOS mirrors (M3 to M6 and M10) are now 4 um x 2 um, four times the
+area, and at ss (50 samples) the spread fell from 5.8 to 4.2 mV on V_WL, from
+12.0 to 9.4 mV on V_BL and from 6.0 to 4.3 mV on the margin. The stretch row
+is 0.235 there.
+
+**Write driver follower.** The follower of the write driver left the lowered
+bitline 79 mV under V_BL and took 2.82 ns to settle at ss, -40 C. Its
+followers M13 and M14 and pull-downs M15 and M16 are now 16 um, its replica
+MRP 4 um and the rail switches M11 and M12 8 um, and the bitline comes within
+20 mV of V_BL in 2.08 ns (column bench, ss). That is still over the 1 ns
+budget, because the tail near V_BL is a PMOS follower below threshold. A
+follower at eight times the replica ratio reached 1.63 ns but drew 40 uA a
+column from the rail, and was not kept.
+
+**The undershoot acted as a lower V_BL.** Removing the undershoot broke the
+write of 0 over 1 at ss (1 bit error in a scratch run), since the old driver's
+79 mV below V_BL had been sharpening the flip. The write pulses are now 17
+delay cells (18 made the WL_W pulse outlast the column bench's read-out at ss).
+Raising V_BL to 0.795 V slowed the write of 1 from 7.10 to 7.95 ns, so V_BL is
+held at the headroom minimum of 2 x 0.363 VDD (0.789 V at ss).
+
+**Write flip at ss.** The flip at ss, -40 C takes 1.007 of its wordline pulse
+against 0.7 (column bench, extracted column; 0.358 at tt, 0.246 at ff, 0.618
+at sf, 0.350 at fs). Attempts: seven cell sizes in one-cell decks (best
+isolated flip 5.64 ns), a faster bitline (2.82 to 2.08 ns), 17-cell pulses,
+and a 50 pF V_WL capacitor (0.994, V_WL sagged 11 mV under WL_W with 25 pF).
+Even with an ideal bitline the flip takes 5.9 ns against a 7.4 ns pulse. The
+flip rests on V_WL minus the NMOS threshold, which read stability fixes, and
+the V_BL headroom rule of the write of 1 costs speed too (5.62 ns with V_BL at
+0.70 V against 5.94 ns at 0.79 V in a scratch one-cell deck), because the
+written node must fall from V_BL. A write wordline level of its own above
+V_WL is the next lever and changes the architecture.
+
+**Planted write fault no longer caught.** With the 8 um rail switches,
+swapping only the selects of M15 and M16 left the right bitline lowered by M11
+and M12 alone, and a patched copy wrote without error at tt. The planted fault
+now swaps the selects of the rail switches too.
+
+**Wake after the generator changes.** V_WL now settles in 101 ns at ss after
+CEN is sampled low (wake bench, schematic), against 18.3 ns before, while V_BL
+at ff settles in 34.9 ns against 50.2 ns. A 50 pF CDEC made it 313 ns, the
+former ota sizes 117 ns and smaller divider capacitors 155 ns. The cause is
+not found; fewer replica devices now start the V_WL divider, which is the
+first suspect.
+
+1.8 Column pattern bench
+------------------------
+
+**Run time of the full column pattern.** The column_pattern bench holds the
+whole 16 x 16 array, every reference cell, write driver, CSA and VSA, and the
+periphery in transistors (4,127 MOS with the logic), with the registers in
+d_cosim. At ss it spends about 700 points on each 20 ns access, with steps of
+12 to 45 ps through the whole cycle, at 0.136 s a point, so a full run of its
+64 accesses takes about 106 CPU-minutes (projected from hand runs stopped near
+1.55 us of 2.16 us at tt and ss) against the 30 of one run. trtol=15 and itl4=30
+left every time point unchanged, and reltol of 2e-3 or 4e-3, or trtol=30 with a
+10 ns tmax, stopped with timestep too small just before the detector releases
+REFSET (about 441 ns). The bench is a record run (``make column-pattern``)
+until its points per cycle are cut. What forces the short steps is not found;
+the write chain of pulse_timer still switches 15 to 20 ns after the clock edge
+at ss, and the d_cosim bridges' breakpoints were not tested.
+
+**Writes of 0 in the column pattern at ss.** In the hand run at ss the first
+pass reads every 0 of column 15 wrong (8 of 16) and the load columns alike,
+while tt reads all 16 words. In row 14 BLB is lowered to 0.70 V and WL_W is
+pulsed to V_WL (0.32 V) for 7.5 ns, and DN falls only from 0.816 to 0.715 V
+before it recovers. V_BL also falls over the 16 writes (0.784 to 0.713 V at
+ss, 0.857 to 0.726 V at tt) rather than rising, because the lowered bitline
+keeps falling 50 to 80 mV below V_BL and the rail switches pull the rail down
+with it. These runs used the levels before the held V_BL and the 71% V_WL, so
+they are to be run again.
