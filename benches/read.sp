@@ -161,9 +161,6 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .ic v(xd.xref.dnb)={vcell} v(xd.xref.dn)=0
 .ic v(xd.xvsa.qi)=0 v(xd.xvsa.qib)={vdd}
 
-* reltol 2e-4 in place of the project's 1e-4 cuts the time points by a
-* third; 3e-4 stopped at power-up at ss, 105 C
-.options reltol=2e-4
 .tran 20p {tstart+15n} 0 0.5n
 
 * ------------------------------------------------------------------------------

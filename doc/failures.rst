@@ -751,3 +751,10 @@ ss, 0.857 to 0.726 V at tt) rather than rising, because the lowered bitline
 keeps falling 50 to 80 mV below V_BL and the rail switches pull the rail down
 with it. These runs used the levels before the held V_BL and the 71% V_WL, so
 they are to be run again.
+
+**Relaxed reltol in the read bench.** The read bench ran at reltol 2e-4 for a
+quarter fewer time points, with its figures within 0.3 mV and 0.01 ns of the
+1e-4 runs at ss, tt and ff. In the CI run of commit 87281cc its run at sf,
+-40 C and 1.08 V stopped with timestep too small at 1.19 ns, at the enable of
+vbl_gen during power-up, so read_access had no value there (3e-4 had stopped
+the same way at ss, 105 C). The bench is back at the project's 1e-4.

@@ -37,41 +37,50 @@ The table gives each row of the specification with its worst figure over
 the corners and samples that the row names. The sense column (cells,
 reference cell, csa and vsa) is simulated from its extracted layout in every
 bench; every other block is its schematic, and no figure comes from the
-model. Figures marked CI ad7f068 come from the whole CI run of that commit,
-which took 51 minutes on 8 cores and 373 CPU-minutes. Those marked sim come
-from single runs of `signoff sim signoff/moclatch.toml BENCH --corner C`, and
-those marked CI without a commit from the earlier run of commit e9dda95. The
+model. Figures marked CI 87281cc come from the whole CI run of that commit,
+which took 37 minutes on 8 cores and 261 CPU-minutes. Those marked sim come
+from single runs of `signoff sim signoff/moclatch.toml BENCH --corner C`. The
 table of the latest whole run lands in `build/signoff/moclatch/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | every corner misreads at -40 C and 105 C, 1.08 V (1 to 4 read errors, extracted column) | -40 and 105 C, 1.08 V | CI ad7f068 | open |
-| pattern, checkerboard and inverse | 0 bit errors | 48 (2 at tt and ff, 3 at fs) | ss, sf | CI ad7f068 | open, see section 2.1 |
-| pattern_column | 0 bit errors | no bench yet | | | open |
-| stability, mean - 3 sigma of 200 samples | at least 20 mV | 43.8 mV | fs, 1.08 V | CI ad7f068 | met |
-| sense_errors, 100 samples | 0 read errors | 98 samples misread, 1 without an operating point | ss, -40 C, 1.08 V | CI ad7f068 | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 9.68 uA, with the logic powered down and VPC at its standby level | ff, 105 C, 1.32 V | CI ad7f068 | open, see section 2.2 |
+| read_access, WL_RW to latch output | at most 8 ns | ss misreads both 0s at -40 C and takes 8.92 ns at 105 C; the other corners 5.31 to 7.55 ns | ss, -40 and 105 C, 1.08 V | CI 87281cc | open, see section 2.7 |
+| pattern, checkerboard and inverse | 0 bit errors | 48 (0 at tt and ff, 34 at sf, 25 at fs) | ss | CI 87281cc | open |
+| pattern_column | 0 bit errors | bench built, a run takes about 106 CPU-minutes, so out of CI | | hand runs, section 2.8 | open |
+| stability, mean - 3 sigma of 200 samples | at least 20 mV | 25.2 mV | ss, 1.08 V | CI 87281cc | met |
+| stability_4sigma (stretch) | at most 0.25 | 0.235 | ss, 1.08 V | CI 87281cc | met |
+| sense_errors, 100 samples | 0 read errors | 88 of 100 samples misread, up to 4 values | ss, -40 C, 1.08 V | CI 87281cc | open |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | no figure: the run stopped with timestep too small at 177 ns | ff, 105 C, 1.32 V | CI 87281cc | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
-| vwl_phase_margin | at least 60 deg | 74.5 deg | ff | sim vwl_loop | met |
-| vbl_phase_margin | at least 60 deg | 87.7 deg | sf | sim vbl_loop | met |
-| vrd_phase_margin (project row) | at least 60 deg | 71.2 deg | ss | sim vrd_loop | met |
-| vbp_phase_margin (project row) | at least 60 deg | 92.4 deg | tt | sim vbp_loop | met |
-| bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | sim bias_start | met |
-| wake | at most 20 ns | 50.2 ns (18.3 ns at ss, 24.4 to 32.1 ns elsewhere) | ff | CI ad7f068 | open, see section 2.5 |
-| por_release | 0.6 to 1.0 V | 0.708 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | sim por | met |
-| por_preset | 0 errors | 0 | every corner, both ramps | CI ad7f068 | met |
+| pattern_typical | 0 bit errors | 0 | tt | CI 87281cc | met |
+| pattern_low | 0 bit errors | 16 | ff, 1.08 V | CI 87281cc | open |
+| vwl_phase_margin | at least 60 deg | 66.2 deg | ff | CI 87281cc | met |
+| vbl_phase_margin | at least 60 deg | 83.0 deg | ss | CI 87281cc | met |
+| vrd_phase_margin (project row) | at least 60 deg | 75.6 deg | ss | CI 87281cc | met |
+| vbp_phase_margin (project row) | at least 60 deg | 91.9 deg | tt | CI 87281cc | met |
+| bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | CI 87281cc | met |
+| wake | at most 20 ns | 101 ns (34.9 to 70.9 ns elsewhere) | ss | CI 87281cc | open, see section 2.5 |
+| por_release | 0.6 to 1.0 V | 0.709 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | CI 87281cc | met |
+| por_preset | 0 errors | 0 | every corner, both ramps | CI 87281cc | met |
 | model_access, logic and flow rows | | not built yet | | | open |
-| read_typical (project row) | 0 read errors | 0 on the extracted column | tt | CI ad7f068 | met |
-| write_typical (project row) | 0 bit errors | 0 on the extracted column | tt | CI ad7f068 | met |
-| write_flip (project row) | flip within 0.7 of its pulse | no flip at ss, 1.05 at sf, 0.703 at fs, 0.68 at tt (extracted column) | ss, sf, fs | CI ad7f068 | open |
+| read_typical (project row) | 0 read errors | 0, 5.64 ns | tt | CI 87281cc | met |
+| write_typical (project row) | 0 bit errors | 0 | tt | CI 87281cc | met |
+| write_flip (project row) | flip within 0.7 of its pulse | 1.007 (0.25 to 0.62 elsewhere) | ss | CI 87281cc | open, see section 2.6 |
+| sense_offset (project row) | sigma at most 8.3 mV | 36.8 mV (29.5 mV at ff) | ss, 20 samples | CI 87281cc | open, see section 2.7 |
+| vwl_droop (project row) | at most 20 mV | 28.4 mV (17.5 to 24.8 mV elsewhere) | ff | CI 87281cc | open |
+| vbl_rise (project row) | at most 30 mV | 108.8 mV (55.1 to 93.0 mV elsewhere) | ff | CI 87281cc | open |
+| vwl_droop_column, vbl_rise_column (project rows) | 20 and 30 mV | out of CI with the column_pattern bench | | | open |
 
-In the CI run of commit ad7f068 stability, the four loops, the power
-detector rows, bias_start, read_typical and write_typical held, and the
-planted write fault was caught. The macro now wakes in tens of nanoseconds,
-so the pattern rows give 2 bit errors at tt against 48 before, but the reads
-at 1.08 V fail at both temperature ends at every corner and the writes fail
-at ss. Every row that is not met, and every part of the specification not
-built yet, stands in `signoff/pending` with its reason.
+In the CI run of commit 87281cc the PMOS-strong cell holds the stability row
+at every corner with the 4-sigma stretch row too, the macro writes and reads
+its pattern without error at tt and ff, the loops, the power detector rows,
+bias_start, read_typical and write_typical hold, and the planted write fault
+is caught. The slow corner still fails to read on the extracted column and
+its write flips only at the end of its pulse, so the pattern rows fail at
+ss, sf and fs. The generators' changed levels slowed the wake at every corner
+but ff, and the standby run at ff no longer reaches its figure. Every row
+that is not met, and every part of the specification not built yet, stands
+in `signoff/pending` with its reason.
 
 ### 2.1 Pattern
 
@@ -349,12 +358,67 @@ The rails bench (back-to-back accesses, V_WL droop and V_BL rise) ran over 30
 CPU-minutes and stays out of the sign-off configuration, so the in-cycle
 restore of both rails is not shown.
 
+### 2.6 Cell and levels
+
+The cell is PMOS-strong. Its PMOS is 4 um x 0.3 um and its NMOS 2 um x
+0.85 um, so the PMOS has 5.7 times the W/L of the NMOS and both inverter
+trips sit high. V_WL is placed 71.4% of the way from the trip of two write
+replicas on V_BL to that of a stepped read replica on the read level (one
+cell PMOS over two cell NMOS), whose trip lies under a cell inverter's by
+20 mV at ss and 51 mV at ff, as the cell's own read flip does. V_BL is
+2 x 0.363 VDD (0.789 V at ss and 1.08 V), which is V_WL plus the cell NMOS
+threshold with body effect plus 50 mV. A cell holding 0 then conducts about
+2.9 uA at ss, -40 C and 1.08 V, against 0.40 uA with the first cell. The
+cells tried, the budget at the worst corner and the trade against the 4-sigma
+row are in doc/devices.rst.
+
+The table gives the stability bench at 1.08 V with 200 fixed-seed samples
+at each corner (schematic, `signoff sim signoff/moclatch.toml stability
+--corner C` on commit 689ba10 of the cell work; nominal runs on the landed
+netlists give the same figures).
+
+| Corner | Read, mean - 3 sigma | Write, mean - 3 sigma | Row figure | 4-sigma stretch (at most 0.25) |
+|---|---|---|---|---|
+| tt | 33.4 mV | 62.1 mV | 33.4 mV | 0.161 |
+| ss | 25.3 mV | 56.2 mV | 25.2 mV | 0.235 |
+| ff | 37.2 mV | 99.0 mV | 37.1 mV | 0.135 |
+| sf | 28.7 mV | 59.0 mV | 28.7 mV | 0.198 |
+| fs | 32.9 mV | 60.9 mV | 32.9 mV | 0.159 |
+
+The write driver's follower and rail switches were widened, and its lowered
+bitline now comes within 20 mV of V_BL in 2.08 ns at ss and -40 C (budget
+1 ns). The column bench writes every case without error at every corner, but
+the flip at ss takes 1.007 of its 17-cell pulse against 0.7, because the
+written node is discharged by a cell NMOS whose gate sits at V_WL, which
+read stability fixes (doc/failures.rst).
+
+### 2.8 Column pattern
+
+The column_pattern bench writes the checkerboard into all 16 words of column
+15, reads them back, writes the inverse and reads it back, at 50 MHz without
+a pause after power-up and one wake. Every cell of the array, every reference
+cell, write driver, CSA and VSA, the shared blocks, the wordline drivers and
+pulse_timer are transistors (4,127 MOS with the logic), and the registers run
+in d_cosim. At ss it spends about 700 time points on each 20 ns access at
+0.136 s a point, so a full run takes about 106 CPU-minutes (projected from
+hand runs stopped at 1.55 of its 2.16 us at tt and ss), over the 30 of one
+CI run. It is therefore a record run (`make column-pattern CORNER=ss`) and
+the pattern_column rows stand in signoff/pending. In those hand runs, on the
+levels before the cell work landed, tt read every word of the first pass
+right and ss read every 0 wrong, V_WL moved 33.7 and 30.5 mV and V_BL 131.5
+and 82.0 mV.
+
 ## 3 Use
 
 The main job, the whole macro writing and reading its pattern at the typical
 corner:
 
     make && signoff sim signoff/moclatch.toml macro --corner tt
+
+The 16 words of the critical column (section 2.8) are a record run at one
+corner:
+
+    make column-pattern CORNER=ss
 
 Each block's share of the standby current (section 2.2) is a record run:
 
