@@ -102,6 +102,10 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 * had settled.
 
 .param tstop=1.6u
+* reltol 2e-4 for this bench alone. With the PMOS-strong cell the run at ff,
+* 105 C stopped with timestep too small at 177 ns on the supply ramp at 1e-4,
+* and a lower maximum order did not help.
+.options reltol=2e-4
 .tran 20p {tstop} 0 5n
 
 .meas tran idd_avg   avg i(vdd) from={tstop-0.2u} to={tstop}

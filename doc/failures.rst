@@ -758,3 +758,13 @@ quarter fewer time points, with its figures within 0.3 mV and 0.01 ns of the
 -40 C and 1.08 V stopped with timestep too small at 1.19 ns, at the enable of
 vbl_gen during power-up, so read_access had no value there (3e-4 had stopped
 the same way at ss, 105 C). The bench is back at the project's 1e-4.
+
+**Standby run stopped on its supply ramp.** In the CI run of commit 87281cc
+the standby bench at ff, 105 C and 1.32 V stopped with timestep too small at
+177 ns, while the supply ramped through about 1.17 V, so the row had no
+figure. The same deck with a maximum integration order of 2 stopped at the
+same point. With reltol 2e-4 for this bench alone it runs to the end and gives
+10.23 uA, every cell holding (retention_errors 0), VSSA at 0.31 V, the
+bitlines at 0.68 V and a drift of 0.95% over the last 0.2 us (hand run of
+the CI's deck, schematic with the extracted sense columns). The bench now sets
+that tolerance itself.
