@@ -127,16 +127,17 @@ signoff/pending.
         current offset of one or two microamperes, and             sampled and cancelled in each read
         every sense_errors sample misreads
    H1   NMOS-strong cell: V_WL at 0.316 V against a      serious   PMOS-strong cell, 4 um x 0.3 um PMOS over the    stability row at every corner; read bench prints
-        0.335 V threshold at ss, -40 C, a 0 cell reads             2 um x 0.85 um NMOS, V_WL at 60% between the     I_C at ss, -40 C; cell table in doc/devices.rst
-        0.46 uA and 134 mV of read room go unused                  replica trips
+        0.335 V threshold at ss, -40 C, a 0 cell reads             2 um x 0.85 um NMOS, V_WL at 71.4% towards a     I_C at ss, -40 C; cell table in doc/devices.rst
+        0.46 uA and 134 mV of read room go unused                  stepped read replica
    H2   EQ release kicks CSO - CSOB by 9 to 20 mV        serious   Larger cell current (H1) and the kick held to    read bench prints each value's signal and the
         towards a 1 at -40 C, as large as a 0's signal             10% of the smaller signal                        EQ kick at every corner and end
    H3   Drawn column wiring moves the VSA decision by    serious   Floor-plan redraw of the sense stages with       extracted pair capacitances from the layout
         more than 10 mV (0.93 against 0.08 fF onto one             mirrored, shielded pairs (the next layout        run; read bench on the extracted column
         VSA output)                                                work; pending)
-   H4   Fixed I0 of about 70 uA is 100 times the cell    serious   I0 from a replica of the cell at V_WL, 2 to 4    sense_errors row; macro bench prints read_pc,
-        current at ss, its offsets move the signal by              times its I_C, and a regulated bitline clamp     write_pc and idle_ma at tt; power row (model,
-        10 to 75 mV, and a read cycle draws 36.2 pC                                                                 pending)
+   H4   Fixed I0 of about 70 uA is 100 times the cell    serious   I0 from a replica of the cell at V_WL, 2 to 4    sense_errors row; sense_offset row; macro bench
+        current at ss, its offsets move the signal by              times its I_C, and a regulated bitline clamp;    prints read_pc, write_pc and idle_ma at tt;
+        10 to 75 mV, and a read cycle draws 36.2 pC                behind a plain common gate it failed, so the     power row (model, pending)
+                                                                   fixed I0 stays until the clamp (pending)
    H5   Lowered bitline takes 4.2 ns to come within      serious   Lowered bitline within 20 mV of V_BL 1 ns after  column bench prints the fall time and flip
         20 mV of V_BL at ss, -40 C, and neither write              enable, higher V_WL from H1                      ratio at every corner (write_flip)
         flips in its pulse
@@ -150,7 +151,7 @@ signoff/pending.
         about 3.5 sigma
    I2   16 columns switching on kick the shared I0 gate  serious   Bias lines held within 10% through the switch-on read bench prints I0 over I_C at EQ fall and
         line and VBP while the window integrates                                                                    at SAE
-   I3   In a write of 1 MN1 passes WL_RW to DN only up   serious   V_BL at 0.722 VDD, 0.78 V at 1.08 V, with the    column bench prints the flip ratio of both
+   I3   In a write of 1 MN1 passes WL_RW to DN only up   serious   V_BL at 0.726 VDD, 0.789 V at 1.08 V, with the   column bench prints the flip ratio of both
         to V_BL minus its threshold, so with V_BL at               inverter on V_BL still tripping below V_WL       writes at every corner; stability bench prints
         0.70 V DN stops near 0.36 V                                                                                 V_BL and write stability
    I4   272 cells leak 2.4 uA at ff, 105 C, 1.32 V       serious   Standby split rebuilt from measured figures;     standby bench from the settled state (standby

@@ -275,7 +275,7 @@ come from single runs of those benches at tt (`signoff sim`).
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (sense_column.area_um2) | 21637 um2, 95.4 um x 226.9 um | signoff run, layout (csa with MPBE and its dummies) |
+| Area (sense_column.area_um2) | 24937 um2 with the 4 um x 0.3 um cell PMOS (21637 um2 before) | signoff run in the CI run of 87281cc, layout |
 | DRC, kit deck | 0 errors | signoff run |
 | LVS | match | signoff run |
 | LU.b, largest distance from N+ to a tie | 14.83 um, 0 violations | make layout-rules |
@@ -317,7 +317,13 @@ netlists of the commit that brings this section.
 | fs | 44.2 | 44.2 | 31.8 | 43.4 | 92 | 112 | 100 |
 | ff | 70.1 | 70.1 | 50.2 | 21.6 | 152 | 132 | 130 |
 
-The row holds at ss only. Both otas now run at a lower bias, so that the
+The PMOS-strong cell's levels slowed this wake. In the CI run of commit
+87281cc the row gives 54.6, 101, 34.9, 70.9 and 39.9 ns at tt, ss, ff, sf and
+fs (wake bench, schematic): V_WL now settles last, behind a divider started by
+two write replicas and one stepped read replica in place of eight and three,
+while V_BL at ff settles faster than before with its ota at twice the bias.
+The table above is that of the earlier levels. The row holds nowhere now.
+With the earlier levels the row held at ss only. Both otas then ran at a lower bias, so that the
 current with CEN low is no higher than it was before the fast wake (below).
 The charge share lands V_BL at about 0.646 VDD, while the loop holds it at
 0.638 VDD at tt, 0.649 at ss and 0.614 at ff (from the systematic offset of
@@ -391,6 +397,56 @@ bitline now comes within 20 mV of V_BL in 2.08 ns at ss and -40 C (budget
 the flip at ss takes 1.007 of its 17-cell pulse against 0.7, because the
 written node is discharged by a cell NMOS whose gate sits at V_WL, which
 read stability fixes (doc/failures.rst).
+
+### 2.7 Sense budget
+
+The sense path integrates the difference of the cell and reference currents
+onto CSO and CSOB behind a fixed I0 of 70 to 85 uA from the bias reference.
+The table gives the budget at 1.08 V for every corner and both temperature
+ends: the signal of each value at SAE, the kick of CSO - CSOB when EQ falls
+(as a share of the smaller signal), the sense path's own offset sigma, the
+smaller signal over that sigma, I_C of a cell holding 0 and I0 over I_C at
+SAE. Signals, kicks and currents come from the read bench of the CI run of
+commit 87281cc on the extracted column (sf at -40 C from a single `signoff
+sim ... read --corner sf` run, since that CI run stopped at power-up). The
+offset is the sigma of 20 samples of the sense_offset bench (no cell or
+reference current, extracted column), which runs at the corner's own
+temperature and supply only: ss and ff from the CI run, tt, sf and fs from
+single `signoff sim ... sense_offset` runs of the same netlists. The budget is
+a signal of at least 50 mV for each value at ss and -40 C, and at least four
+times the offset sigma everywhere.
+
+| Corner | End | Read errors | Signal of 0 | Signal of 1 | EQ kick | Offset sigma | Smaller / sigma | I_C | I0 / I_C |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 0 | 31.3 mV | 55.0 mV | 12.4 mV (40%) | | | 5.77 uA | 14.8 |
+| tt | 105 C | 0 | 34.7 mV | 19.2 mV | 5.5 mV (29%) | | | 9.59 uA | 8.8 |
+| tt | 27 C, 1.2 V | 0 | 68.5 mV | 112.8 mV | 13.9 mV (20%) | 37.8 mV | 1.8 | 12.6 uA | 7.7 |
+| ss | -40 C | 2 | 11.7 mV | 20.4 mV | 11.2 mV (96%) | 36.8 mV | 0.32 | 2.61 uA | 31.5 |
+| ss | 105 C | 0 | 23.6 mV | 10.9 mV | 5.7 mV (52%) | | | 6.42 uA | 11.7 |
+| ff | -40 C | 0 | 52.1 mV | 103.1 mV | 14.8 mV (28%) | | | 10.4 uA | 8.6 |
+| ff | 105 C | 0 | 44.4 mV | 26.2 mV | 5.1 mV (20%) | 29.5 mV at 1.32 V | 0.89 | 13.4 uA | 7.1 |
+| sf | -40 C | 0 | 18.1 mV | 34.7 mV | 10.3 mV (57%) | 38.8 mV | 0.47 | 4.60 uA | 19.5 |
+| sf | 105 C | 0 | 31.7 mV | 14.2 mV | 3.8 mV (27%) | | | 9.94 uA | 8.5 |
+| fs | -40 C | 0 | 29.8 mV | 69.6 mV | 12.6 mV (42%) | | | 5.83 uA | 13.8 |
+| fs | 105 C | 0 | 32.3 mV | 20.0 mV | 6.8 mV (34%) | 10.8 mV | 1.85 | 8.80 uA | 9.8 |
+
+The budget is missed at every corner. The signal at ss and -40 C is a quarter
+of its 50 mV, the offset sigma is three to five times what the signal can
+carry, and the EQ kick is 20 to 96% of the smaller signal against 10%. Both
+offset and kick scale with the standing current in MP5 to MP8 and MN5 to
+MN8, which I0 sets at 7 to 32 times the cell current. An I0 at 2 to 4 times
+I_C would cut both by that ratio, but behind a plain common gate it left each
+bitline's own capacitance (about 400 fF with 15 high cell nodes) with an
+input resistance of nVt/I0, and the read then followed the column's stored
+data (doc/failures.rst). The tracking I0 therefore waits for a regulated
+bitline clamp. On the schematic the read at ss and -40 C gives 29.4 and
+17.7 mV and no error (single run of the cell work's branch at the 60% level),
+so the drawn column's wiring costs about 18.5 mV of a 0's signal there. The
+low sides stay within 2 mV at every corner and end at 1.08 V with the bench's
+four columns (WL_W 1.9 mV, REFSET 1.8 mV and VSSA 0.6 mV at ff and 105 C), and
+a single run at ff, 105 C and 1.32 V on the sense work's branch gave 2.9, 2.8
+and 0.9 mV. Scaled to 16 cells and 16 reference cells that is about 5, 10 and
+2 mV, under the 20 mV budget (estimate, not a run).
 
 ### 2.8 Column pattern
 
