@@ -189,7 +189,8 @@ xcqd qd 0 cap_cmim w=4u l=4u
 * cell and I0 currents of column a (0 on zeros), by the extracted device
 * names: X2 is MN2 of cell 15, X120 the I0 source MPB1 on BL. Magic numbers
 * the devices anew with every layout change, so both names must be checked
-* against build/extracted after one; on the schematic these measures fail.
+* against the extraction (signoff extract) after one; on the schematic these
+* measures fail.
 .meas tran t_eq when v(eqs)='vdd/2' fall=1 td={tstart-1n}
 .save all @n.xa.x2.nsg13_lv_nmos[ids] @n.xa.x120.nsg13_lv_pmos[ids]
 .meas tran ic find @n.xa.x2.nsg13_lv_nmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
