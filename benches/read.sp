@@ -184,8 +184,6 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran cso_d find v(cs_d) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran csob_d find v(csb_d) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran q_d find v(qd) at={tstart+14.5n}
-* ngspice's max() takes a failed measure as 1, so the edges are also added
-* with a zero weight, which makes the access time fail with any of them.
 * cell and I0 currents of column a (0 on zeros), by the extracted device
 * names: X2 is MN2 of cell 15, X120 the I0 source MPB1 on BL. Magic numbers
 * the devices anew with every layout change, so both names must be checked
@@ -209,6 +207,8 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran refset_low find v(refset) when v(eqs)='vdd/2' fall=1 td={tstart-1n}
 .meas tran vssa_low find v(vssa) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 
+* ngspice's max() takes a failed measure as 1, so the edges are also added
+* with a zero weight, which makes the access time fail with any of them.
 .meas tran access_ns param='max(max(t_a,t_b),max(t_c,t_d))*1e9-t_wl*1e9+0*(t_a+t_b+t_c+t_d)'
 .meas tran read_errors param='(q_a>vdd/2)+(q_b>vdd/2)+(q_c<vdd/2)+(q_d<vdd/2)'
 .meas tran sense0_mv param='min(csob_a-cso_a,csob_b-cso_b)*1e3'
