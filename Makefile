@@ -103,12 +103,12 @@ benches: $(BENCH_INC)
 # record run, which takes several times as long.
 MACRO_ROWS ?= 15
 
-$(BUILD)/bench/macro_pattern.inc: benches/macro_pattern.tcl Makefile
+$(BUILD)/bench/macro_pattern.inc: benches/macro_pattern.tcl benches/pattern_sources.tcl Makefile
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@ $(MACRO_ROWS)
 
 # All 16 words of the critical column in both passes
-$(BUILD)/bench/column_pattern.inc: benches/column_pattern.tcl
+$(BUILD)/bench/column_pattern.inc: benches/column_pattern.tcl benches/pattern_sources.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@
 
@@ -157,7 +157,7 @@ macro-wake-fault:
 	cd $(BUILD)/wake_fault && patch -p1 < tests/faults/isolation_open.patch
 	$(MAKE) -C $(BUILD)/wake_fault macro-wake
 
-$(BUILD)/bench/macro_wake.inc: benches/macro_pattern.tcl Makefile
+$(BUILD)/bench/macro_wake.inc: benches/macro_pattern.tcl benches/pattern_sources.tcl Makefile
 	@mkdir -p $(@D)
 	$(TCLSH) $< -wake $@ 15
 
