@@ -50,7 +50,7 @@ table of the latest whole run lands in `build/signoff/moclatch/spec/table.md`.
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 25.2 mV | ss, 1.08 V | CI 87281cc | met |
 | stability_4sigma (stretch) | at most 0.25 | 0.235 | ss, 1.08 V | CI 87281cc | met |
 | sense_errors, 100 samples | 0 read errors | 88 of 100 samples misread, up to 4 values | ss, -40 C, 1.08 V | CI 87281cc | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | no figure: the run stopped with timestep too small at 177 ns | ff, 105 C, 1.32 V | CI 87281cc | open, see section 2.2 |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 10.23 uA, every cell holding (the CI run stopped on its supply ramp; the bench now sets reltol 2e-4 for itself) | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | pattern_typical | 0 bit errors | 0 | tt | CI 87281cc | met |
 | pattern_low | 0 bit errors | 16 | ff, 1.08 V | CI 87281cc | open |
@@ -78,7 +78,7 @@ bias_start, read_typical and write_typical hold, and the planted write fault
 is caught. The slow corner still fails to read on the extracted column and
 its write flips only at the end of its pulse, so the pattern rows fail at
 ss, sf and fs. The generators' changed levels slowed the wake at every corner
-but ff, and the standby run at ff no longer reaches its figure. Every row
+but ff, and the standby run at ff stopped on its supply ramp until the bench set its own tolerance. Every row
 that is not met, and every part of the specification not built yet, stands
 in `signoff/pending` with its reason.
 
@@ -160,6 +160,14 @@ standby bench gives 9.59 uA at ff, 105 C and 1.32 V with VPC and the bitlines
 at 0.61 V, VSSA at 0.30 V, a drift of 1.5% over the last 0.2 us, no
 retention error and a smallest split of 98.7% (single run of `signoff sim
 signoff/moclatch.toml standby --corner ff` on the merge of both branches).
+
+With the PMOS-strong cell and its levels the standby bench gives 10.23 uA at
+ff, 105 C and 1.32 V, with VPC and the bitlines at 0.68 V, VSSA at 0.31 V, a
+drift of 0.95% over the last 0.2 us, no retention error and a smallest split
+of 99.9% (single run of `signoff sim signoff/moclatch.toml standby --corner
+ff` on the netlists of commit 87281cc, at the bench's own reltol of 2e-4,
+since the CI run of that commit stopped on the supply ramp at 1e-4). The
+shares were not measured again.
 
 ### 2.3 Logic supplies
 
