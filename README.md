@@ -37,20 +37,23 @@ The table gives each row of the specification with its worst figure over
 the corners and samples that the row names. The sense column (cells,
 reference cell, csa and vsa) is simulated from its extracted layout in every
 bench; every other block is its schematic, and no figure comes from the
-model. Figures marked CI 87281cc come from the whole CI run of that commit,
-which took 37 minutes on 8 cores and 261 CPU-minutes. Those marked sim come
-from single runs of `signoff sim signoff/moclatch.toml BENCH --corner C`. The
+model. Figures marked CI bf6ed09 come from the whole CI run of that commit,
+which took 46 minutes on 8 cores and 329 CPU-minutes, and those marked CI
+87281cc from the run before it, which bf6ed09 repeats for every bench but the
+read bench (back at reltol 1e-4) and the standby bench (at its own 2e-4).
+Those marked sim come from single runs of `signoff sim
+signoff/moclatch.toml BENCH --corner C`. The
 table of the latest whole run lands in `build/signoff/moclatch/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | ss misreads both 0s at -40 C and takes 8.92 ns at 105 C; the other corners 5.31 to 7.55 ns | ss, -40 and 105 C, 1.08 V | CI 87281cc | open, see section 2.7 |
+| read_access, WL_RW to latch output | at most 8 ns | ss misreads both 0s at -40 C and takes 8.91 ns at 105 C; the other corners 5.31 to 7.55 ns | ss, -40 and 105 C, 1.08 V | CI bf6ed09 | open, see section 2.7 |
 | pattern, checkerboard and inverse | 0 bit errors | 48 (0 at tt and ff, 34 at sf, 25 at fs) | ss | CI 87281cc | open |
 | pattern_column | 0 bit errors | bench built, a run takes about 106 CPU-minutes, so out of CI | | hand runs, section 2.8 | open |
 | stability, mean - 3 sigma of 200 samples | at least 20 mV | 25.2 mV | ss, 1.08 V | CI 87281cc | met |
 | stability_4sigma (stretch) | at most 0.25 | 0.235 | ss, 1.08 V | CI 87281cc | met |
-| sense_errors, 100 samples | 0 read errors | 88 of 100 samples misread, up to 4 values | ss, -40 C, 1.08 V | CI 87281cc | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 10.23 uA, every cell holding (the CI run stopped on its supply ramp; the bench now sets reltol 2e-4 for itself) | ff, 105 C, 1.32 V | sim standby | open, see section 2.2 |
+| sense_errors, 100 samples | 0 read errors | 89 of 100 samples misread, up to 4 values | ss, -40 C, 1.08 V | CI bf6ed09 | open |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 10.23 uA, every cell holding | ff, 105 C, 1.32 V | CI bf6ed09 | open, see section 2.2 |
 | power | at most 1.5 mW | no model yet | tt | | open |
 | pattern_typical | 0 bit errors | 0 | tt | CI 87281cc | met |
 | pattern_low | 0 bit errors | 16 | ff, 1.08 V | CI 87281cc | open |
@@ -78,7 +81,7 @@ bias_start, read_typical and write_typical hold, and the planted write fault
 is caught. The slow corner still fails to read on the extracted column and
 its write flips only at the end of its pulse, so the pattern rows fail at
 ss, sf and fs. The generators' changed levels slowed the wake at every corner
-but ff, and the standby run at ff stopped on its supply ramp until the bench set its own tolerance. Every row
+but ff, and the standby bench needs a tolerance of its own to pass its supply ramp at ff. Every row
 that is not met, and every part of the specification not built yet, stands
 in `signoff/pending` with its reason.
 
