@@ -38,14 +38,6 @@ set strobe  1.0e-9
 # Cycle list: {cen wen row data check}
 # ------------------------------------------------------------------------------
 
-proc word {row invert} {
-    set value 0
-    for {set bit 0} {$bit < 16} {incr bit} {
-        if {(($row + $bit) % 2 == 0) != $invert} { set value [expr {$value | (1 << $bit)}] }
-    }
-    return $value
-}
-
 set rows {}
 for {set row 15} {$row > 15 - $words} {incr row -1} { lappend rows $row }
 
@@ -61,10 +53,7 @@ for {set invert 0} {$invert < $passes} {incr invert} {
 }
 
 # Edge times: one every period, from the wake cycle to the last read
-set times {}
-for {set index 0} {$index < [llength $cycles]} {incr index} {
-    lappend times [expr {$first + $index * $period}]
-}
+set times [edge_times $cycles $first $period]
 set stop [expr {$first + ([llength $cycles] + 1) * $period}]
 
 # ------------------------------------------------------------------------------

@@ -44,14 +44,6 @@ set standby_cycles [expr {$wake_case ? 100 : 50}]
 # Cycle list: {cen wen row data check}
 # ------------------------------------------------------------------------------
 
-proc word {row invert} {
-    set value 0
-    for {set bit 0} {$bit < 16} {incr bit} {
-        if {(($row + $bit) % 2 == 0) != $invert} { set value [expr {$value | (1 << $bit)}] }
-    }
-    return $value
-}
-
 set cycles {}
 lappend cycles {1 1 0 0 none} {1 1 0 0 none} {0 1 0 0 wake}
 if {$wake_case} {
@@ -80,10 +72,7 @@ lappend cycles {0 1 0 0 wake}
 lappend cycles [list 0 1 15 [word 15 1] read] [list 0 1 [lindex $rows end] [word [lindex $rows end] 1] read]
 
 # Edge times: one every period, with no pause after a wake cycle
-set times {}
-for {set index 0} {$index < [llength $cycles]} {incr index} {
-    lappend times [expr {$first + $index * $period}]
-}
+set times [edge_times $cycles $first $period]
 set stop [expr {$first + ([llength $cycles] + 1) * $period}]
 
 # ------------------------------------------------------------------------------

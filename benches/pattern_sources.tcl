@@ -1,9 +1,27 @@
 # ==============================================================================
-# pattern_sources.tcl  pin sources of the pattern benches
+# pattern_sources.tcl  cycles and pin sources of the pattern benches
 # ==============================================================================
 # Each cycle is a list {cen wen row data kind}, and times holds its clock edge.
 # Every pin is a PWL source behind 100 Ohm. The inputs of a cycle are set
 # half a period before the edge that samples them.
+
+# Checkerboard word of a row, or its inverse
+proc word {row invert} {
+    set value 0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        if {(($row + $bit) % 2 == 0) != $invert} { set value [expr {$value | (1 << $bit)}] }
+    }
+    return $value
+}
+
+# Clock edge of every cycle, one a period with no pause
+proc edge_times {cycles first period} {
+    set times {}
+    for {set index 0} {$index < [llength $cycles]} {incr index} {
+        lappend times [expr {$first + $index * $period}]
+    }
+    return $times
+}
 
 proc level {high} { return [expr {$high ? "{vdd}" : "0"}] }
 
