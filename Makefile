@@ -11,7 +11,8 @@ LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/sense_column.spice
 LAYOUT  := $(BUILD)/layout/sense_column.gds
 
-BENCH_INC := $(BUILD)/bench/macro_pattern.inc $(BUILD)/bench/column_pattern.inc
+BENCH_INC := $(BUILD)/bench/macro_pattern.inc $(BUILD)/bench/column_pattern.inc \
+             $(BUILD)/bench/low_sides.inc
 
 .PHONY: all netlists logic benches layout test clean
 .NOTPARALLEL:
@@ -109,6 +110,11 @@ $(BUILD)/bench/macro_pattern.inc: benches/macro_pattern.tcl benches/pattern_sour
 
 # All 16 words of the critical column in both passes
 $(BUILD)/bench/column_pattern.inc: benches/column_pattern.tcl benches/pattern_sources.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) $< $@
+
+# Sixteen columns of zeros for the low sides of a full row
+$(BUILD)/bench/low_sides.inc: benches/low_sides.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@
 

@@ -129,15 +129,20 @@ signoff/pending.
    H1   NMOS-strong cell: V_WL at 0.316 V against a      serious   PMOS-strong cell, 4 um x 0.3 um PMOS over the    stability row at every corner; read bench prints
         0.335 V threshold at ss, -40 C, a 0 cell reads             2 um x 0.85 um NMOS, V_WL at 71.4% towards a     I_C at ss, -40 C; cell table in doc/devices.rst
         0.46 uA and 134 mV of read room go unused                  stepped read replica
-   H2   EQ release kicks CSO - CSOB by 9 to 20 mV        serious   Larger cell current (H1) and the kick held to    read bench prints each value's signal and the
-        towards a 1 at -40 C, as large as a 0's signal             10% of the smaller signal                        EQ kick at every corner and end
+   H2   EQ release kicks CSO - CSOB by 9 to 20 mV        serious   Larger cell current (H1); a slower EQB, a later  project row eq_kick on the read bench at every
+        towards a 1 at -40 C, as large as a 0's signal             NMOS release and 2 um equalisers did not hold    corner and end (pending)
+                                                                   the kick to 10% (doc/failures.rst, 1.9), so it
+                                                                   waits for the floor-plan redraw (pending)
    H3   Drawn column wiring moves the VSA decision by    serious   Floor-plan redraw of the sense stages with       extracted pair capacitances from the layout
         more than 10 mV (0.93 against 0.08 fF onto one             mirrored, shielded pairs (the next layout        run; read bench on the extracted column
         VSA output)                                                work; pending)
    H4   Fixed I0 of about 70 uA is 100 times the cell    serious   I0 from a replica of the cell at V_WL, 2 to 4    sense_errors row; sense_offset row; macro bench
-        current at ss, its offsets move the signal by              times its I_C, and a regulated bitline clamp;    prints read_pc, write_pc and idle_ma at tt;
-        10 to 75 mV, and a read cycle draws 36.2 pC                behind a plain common gate it failed, so the     power row (model, pending)
-                                                                   fixed I0 stays until the clamp (pending)
+        current at ss, its offsets move the signal by              times its I_C, with a regulated clamp; three     prints read_pc, write_pc and idle_ma at tt;
+        10 to 75 mV, and a read cycle draws 36.2 pC                attempts read the column data, because the       power row (model, pending)
+                                                                   bitline's data-dependent 340 fF needs more loop
+                                                                   gain than the clamp current affords
+                                                                   (doc/failures.rst, 1.9), so the fixed I0 stays
+                                                                   (pending)
    H5   Lowered bitline takes 4.2 ns to come within      serious   Lowered bitline within 20 mV of V_BL 1 ns after  column bench prints the fall time and flip
         20 mV of V_BL at ss, -40 C, and neither write              enable, higher V_WL from H1                      ratio at every corner (write_flip)
         flips in its pulse
@@ -161,6 +166,6 @@ signoff/pending.
         pull V_WL down with it                                     buffered read level VRD
    I6   The PMOS-strong cell gains little at a fixed 44% serious   V_WL placed as high as read stability allows,    stability row at every corner; read bench prints
         between the trips, which balances ss only                  I_C at ss at least 2 uA, V_BL by I3              I_C at ss
-   I7   At ff, 105 C, 1.32 V each low side carries up to minor     Wordline pull-downs, REFSET driver and footer    read bench at ff prints the WL_W, REFSET and VSSA
-        1.6 mA and needs about 12 Ohm for 20 mV                    sized for it                                     low levels at SAE
+   I7   At ff, 105 C, 1.32 V each low side carries up to minor     WL_W pull-down MDW doubled to 32 um; REFSET      project row low_sides: 16 columns of zeros at
+        1.6 mA and needs about 12 Ohm for 20 mV                    driver and footer unchanged                      ff, 105 C, 1.32 V (low_sides bench)
    ==== ================================================ ========= ================================================ ================================================

@@ -768,3 +768,72 @@ same point. With reltol 2e-4 for this bench alone it runs to the end and gives
 bitlines at 0.68 V and a drift of 0.95% over the last 0.2 us (hand run of
 the CI's deck, schematic with the extracted sense columns). The bench now sets
 that tolerance itself.
+
+1.9 Tracking I0
+---------------
+
+The runs below are hand runs of the read bench at ss, -40 C and 1.08 V on
+the schematic, with copies of csa and sense_bias edited in the run folder.
+None of these circuits was committed.
+
+**Replica loop for I0.** A full copy of the column source (32 um x 1 um) fed a
+replica bitline of three cells at V_WL, and a common-gate comparator held
+that bitline at VRD by moving VBI. This part worked: I0 was 8.5 to 9.9 uA
+against an I_C of 2.6 to 2.7 uA, 3.3 to 3.6 times. The column switches then
+kicked VBI when RD_EN rose. With the switch at the source of the I0 device
+VBI rose 60 mV and I0 fell from 9 to 4 uA, and with the switch at its drain
+VBI fell 45 to 53 mV and I0 rose to 17 to 22 uA, because VBI is a
+high-impedance line across 64 gates. A 3.5 um x 3.5 um MIM capacitor from
+VBI to RD_EN in each column cancelled the kick to within 5 mV.
+
+**Regulated clamp (second attempt).** Each bitline had a PMOS sense device
+on VBP that fed an NMOS mirror of gain 4, which pulled down the gate of MP5
+and MP7 against a small copy of the I0 source. A loop deck of one bitline
+(400 fF, 7.8 uA of I0, 2.6 uA of I_C, ss, -40 C) gave 27 dB of loop gain
+but 3 degrees of phase margin with a current-source load. With 50 kOhm from
+the gate to VBP it gave 10 dB and 66 degrees at 66 MHz, against 77 MHz for
+the bitline's own pole. The loop gain that a 60-degree margin allows grows
+only as the square root of the amplifier's current, and it is about 2 at
+1 uA a bitline. In the read bench the clamp did not settle in the 3.8 ns
+from RD_EN to the fall of EQ. Its gate rose to 0.78 V and held MP5 to MP8
+off for 4 ns, CSO and CSOB fell to 0.2 to 0.4 V, and every value read as
+the column's stored data, with 400 to 860 mV at SAE.
+
+**Plain common gate on a tracking VBP (third attempt).** A second comparator
+set VBP so that a copy of MP5 and MP7, fed by a copy of the I0 source, sat at
+VRD, and VPC came from a copy at the same density. The bitlines then sat at
+0.96 to 1.00 V, and VBI and VBP held within 5 mV through the read. The
+reads still followed the column data (+330 and +386 mV for the 0 and the 1
+on the column of zeros, -543 and +31 mV on the column of ones). A bitline
+that reads a 0 must fall by nVt ln(I0/(I0 - I_C)), about 10 mV, through
+nVt/I0, about 4.5 kOhm. On the column of zeros that bitline carries the 15
+high cell nodes (about 400 fF against about 60 fF on its pair), and it gives
+up about 5 fC of charge, as much as the signal of 5 to 8 fC.
+
+**Conclusion.** With the present cell the bitline capacitance depends on the
+column's data by about 340 fF, so an input resistance below about 0.6 kOhm
+is needed at ss, -40 C to keep that charge under a tenth of the signal. With
+I0 at three times I_C that needs a loop gain of about 8 at a few hundred
+MHz, and the loop deck puts that at 40 to 75 uA a bitline in the clamp's
+amplifier, more than the fixed I0 that it would replace. The fixed I0 of
+the bias reference stays. Even with it, the column data moves each value by
+10 to 15 mV on the schematic (0s of -50 and -31 mV, 1s of +19 and +48 mV on
+the columns of zeros and of ones). The levers left are the cell's node
+capacitance on the bitline and a longer integration window at ss.
+
+**Equaliser release.** When EQB rises, CSO and CSOB jump 125 mV together
+from the channel and overlap charge of the 4 um PMOS equalisers (ss, -40 C,
+schematic). On the extraction, where CSO and CSOB differ by about 7 fF of
+wiring, that jump leaves about 12 mV towards 1 (kick 94% of the smaller
+signal). A slower rise of EQB (MPQ 0.3 um x 1 um) removed the jump and left
+0.1 mV of step, but it released the equaliser later, so T1 shrank and the 1
+on the column of zeros fell from 19.0 to 13.6 mV (0.4 mV and a read error
+with a 3 um MPQ). Releasing the NMOS equalisers one inverter after the PMOS
+gave a jump of +110 then -170 mV and a kick of 44%, and 2 um equalisers gave
+44% against 38%. None was kept.
+
+**Looser step control in the read bench.** trtol=15 cut the read bench's time
+points by 27 to 29% (868 to 638 at ff, 105 C) with its figures within 0.15 mV
+and 0.02 ns at ff and at sf, 105 C, but the run at sf, -40 C stopped with
+timestep too small at 1.2 ns on node ibr of vbl_gen during power-up, where
+reltol 2e-4 had stopped before. It was not kept.

@@ -95,9 +95,9 @@ C {lab_pin.sym} 620 420 0 1 {name=l57 lab=VWL}
 C {lab_pin.sym} 620 480 0 1 {name=l58 lab=WLW}
 C {lab_pin.sym} 580 450 0 0 {name=l59 lab=AW}
 C {lab_pin.sym} 620 450 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=MDW l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=MDW l=0.13u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 420 0 1 {name=l61 lab=WLW}
 C {lab_pin.sym} 820 480 0 1 {name=l62 lab=VSSA}
 C {lab_pin.sym} 780 450 0 0 {name=l63 lab=AWN}
 C {lab_pin.sym} 820 450 0 1 {name=l64 lab=VSS}
-T {sinks 16 cell currents in a read, 20 mV at ff} 890 430 0 0 0.2 0.2 {}
+T {sinks 16 cell currents in a read, about 6 mV above VSSA at ff, 105 C, 1.32 V} 890 430 0 0 0.2 0.2 {}
