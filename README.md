@@ -443,21 +443,31 @@ times the offset sigma everywhere.
 
 The budget is missed at every corner. The signal at ss and -40 C is a quarter
 of its 50 mV, the offset sigma is three to five times what the signal can
-carry, and the EQ kick is 20 to 96% of the smaller signal against 10%. Both
-offset and kick scale with the standing current in MP5 to MP8 and MN5 to
-MN8, which I0 sets at 7 to 32 times the cell current. An I0 at 2 to 4 times
-I_C would cut both by that ratio, but behind a plain common gate it left each
-bitline's own capacitance (about 400 fF with 15 high cell nodes) with an
-input resistance of nVt/I0, and the read then followed the column's stored
-data (doc/failures.rst). The tracking I0 therefore waits for a regulated
-bitline clamp. On the schematic the read at ss and -40 C gives 29.4 and
-17.7 mV and no error (single run of the cell work's branch at the 60% level),
-so the drawn column's wiring costs about 18.5 mV of a 0's signal there. The
-low sides stay within 2 mV at every corner and end at 1.08 V with the bench's
-four columns (WL_W 1.9 mV, REFSET 1.8 mV and VSSA 0.6 mV at ff and 105 C), and
-a single run at ff, 105 C and 1.32 V on the sense work's branch gave 2.9, 2.8
-and 0.9 mV. Scaled to 16 cells and 16 reference cells that is about 5, 10 and
-2 mV, under the 20 mV budget (estimate, not a run).
+carry, and the EQ kick is 20 to 96% of the smaller signal against 10% (row
+eq_kick). Both offset and kick scale with the standing current in MP5 to MP8
+and MN5 to MN8, which I0 sets at 7 to 32 times the cell current. An I0 at 2
+to 4 times I_C was tried three times, behind a plain common gate, behind a
+regulated clamp and behind a plain common gate on a tracking VBP, and every
+time the read followed the column's stored data rather than the addressed
+cell. A bitline with 15 high cell nodes carries about 400 fF against about
+60 fF on its pair, so a 0 read must move that bitline's charge through the
+clamp's input resistance. Keeping that charge under a tenth of the signal at
+ss and -40 C needs about 0.6 kOhm, and a clamp loop deck of one bitline puts
+that at 40 to 75 uA a bitline in the clamp's amplifier, more than the fixed
+I0 it would replace (doc/failures.rst, section 1.9). The fixed I0 therefore
+stays. On the schematic the read at ss and -40 C gives 29.4 and 17.7 mV and
+no error (single run of the cell work's branch at the 60% level), so the
+drawn column's wiring costs about 18.5 mV of a 0's signal there.
+
+The low sides were measured with a full row: the low_sides bench reads
+sixteen columns whose every cell holds 0, so that 16 cells and 16 reference
+cells conduct at once. At ff, 105 C and 1.32 V (`signoff sim
+signoff/moclatch.toml low_sides --corner ff`, extracted column, commit
+8fa2d77) WL_W rises 16.0 mV, REFSET 16.1 mV and VSSA 9.7 mV, under the 20 mV
+of row low_sides, and all sixteen columns read 0. With the WL_W pull-down of
+the wordline driver at its former 16 um, WL_W rose 21.9 mV, so it is now
+32 um. The estimate scaled from the read bench's four columns had put these
+at about 5, 10 and 2 mV.
 
 ### 2.8 Column pattern
 
@@ -535,7 +545,7 @@ Tcl with tcltest, make and patch from Debian's packages.
 | scripts/ | Tcl: synthesis, netlist typing, stability measurement, device table, layout rule measure |
 | layout/ | Magic Tcl script of the drawn sense column and its picture script |
 | records/ | Configuration of the record runs at the crossings |
-| benches/ | ngspice decks of every bench, and the pattern generator of the macro bench |
+| benches/ | ngspice decks of every bench, and the Tcl scripts that type out the pattern stimulus and the columns of the low-side bench |
 | signoff/ | Sign-off configuration, the copied limits and the pending list |
 | tests/ | tcltest suites, their cases and the planted faults |
 | doc/ | Device table, review table, design failures, crossings and the layout picture |
