@@ -185,15 +185,15 @@ xcqd qd 0 cap_cmim w=4u l=4u
 .meas tran csob_d find v(csb_d) when v(sae)='vdd/10' rise=1 td={tstart-1n}
 .meas tran q_d find v(qd) at={tstart+14.5n}
 * cell and I0 currents of column a (0 on zeros), by the extracted device
-* names: X2 is MN2 of cell 15, X120 the I0 source MPB1 on BL. Magic numbers
+* names: X2 is MN2 of cell 15, X124 the I0 source MPB1 on BL. Magic numbers
 * the devices anew with every layout change, so both names must be checked
 * against the extraction (signoff extract) after one; on the schematic these
 * measures fail.
 .meas tran t_eq when v(eqs)='vdd/2' fall=1 td={tstart-1n}
-.save all @n.xa.x2.nsg13_lv_nmos[ids] @n.xa.x120.nsg13_lv_pmos[ids]
+.save all @n.xa.x2.nsg13_lv_nmos[ids] @n.xa.x124.nsg13_lv_pmos[ids]
 .meas tran ic find @n.xa.x2.nsg13_lv_nmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran i0_sae find @n.xa.x120.nsg13_lv_pmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
-.meas tran i0_eq find @n.xa.x120.nsg13_lv_pmos[ids] when v(eqs)='vdd/2' fall=1 td={tstart-1n}
+.meas tran i0_sae find @n.xa.x124.nsg13_lv_pmos[ids] when v(sae)='vdd/10' rise=1 td={tstart-1n}
+.meas tran i0_eq find @n.xa.x124.nsg13_lv_pmos[ids] when v(eqs)='vdd/2' fall=1 td={tstart-1n}
 .meas tran ic_ua param='ic*1e6'
 .meas tran i0_sae_ua param='abs(i0_sae)*1e6'
 .meas tran i0_eq_ua param='abs(i0_eq)*1e6'

@@ -832,6 +832,22 @@ with a 3 um MPQ). Releasing the NMOS equalisers one inverter after the PMOS
 gave a jump of +110 then -170 mV and a kick of 44%, and 2 um equalisers gave
 44% against 38%. None was kept.
 
+**Output latch memory in the VSA.** At ss, 105 C and 1.08 V the schematic read a
+1 as 0 with 8.6 mV of the right sign at SAE, while the StrongARM's own X1 fell
+ahead of X2 (hand run of the read bench's deck). The NAND output latch loaded
+O and OB with gates whose channel charge depended on the state it held: with
+the latch at 0, the NMOS on O sat on a grounded node and carried its full
+channel, the one on OB floated, so O fell slower and the latch leaned towards
+the value last read, by about 10 mV. The read bench starts every output
+latch at the opposite value, so every read met this lean, towards 1 for
+every 0 at -40 C. O and OB now drive an inverter each (1 um over 0.5 um),
+whose loads are equal before the decision, and a NOR latch (2 um PMOS, 1 um
+NMOS) follows them. The schematic then read that 1, and on the extracted
+column ss, -40 C read all four values for the first time (0s of -17.9 and
+-11.5 mV), in 7.59 ns, while ss, 105 C went from 8.91 to 8.76 ns. The
+inverter outputs take tracks next to the devices in the drawn column, which
+took 0.35 ns off both ends at ss against tracks in the channel.
+
 **Looser step control in the read bench.** trtol=15 cut the read bench's time
 points by 27 to 29% (868 to 638 at ff, 105 C) with its figures within 0.15 mV
 and 0.02 ns at ff and at sf, 105 C, but the run at sf, -40 C stopped with

@@ -32,14 +32,14 @@ set rows {
           csa:MPR1 csa:MPR2 csa:MPR3 csa:MPR4 csa:MPR5 csa:MPR6
           dummy csa:MP5 csa:MP6 csa:MP7 csa:MP8 csa:MP8 csa:MP7 csa:MP6 csa:MP5 dummy
           csa:MPE1 csa:MPE2 csa:MPE3 csa:MPQ
-          tap pad vsa:MQ2 vsa:MQ1 vsa:MR3 vsa:MR1 vsa:ML1 axis
-          vsa:ML2/m vsa:MR2/m vsa:MR4/m vsa:MQ5/m vsa:MQ6/m tap
+          tap pad vsa:MP1 vsa:MQ2 vsa:MQ1 vsa:MR3 vsa:MR1 vsa:ML1 axis
+          vsa:ML2/m vsa:MR2/m vsa:MR4/m vsa:MQ5/m vsa:MQ6/m vsa:MP2/m tap
           vsa:MO1}
     nmos {csa:MNI csa:MNW csa:MND1 csa:MND2 csa:MND3 csa:MND4 csa:MNN1 csa:MNN2 csa:MNF
           dummy csa:MN5 csa:MN6 csa:MN7 csa:MN8 csa:MN8 csa:MN7 csa:MN6 csa:MN5 dummy
           csa:MNE1 csa:MNE2 csa:MNE3 csa:MNQ
-          tap pad vsa:MQ4 vsa:MQ3 vsa:ML3 vsa:MI1 axis vsa:MT axis
-          vsa:MI2/m vsa:ML4/m vsa:MQ7/m vsa:MQ8/m tap
+          tap pad vsa:MN1 vsa:MQ4 vsa:MQ3 vsa:ML3 vsa:MI1 axis vsa:MT axis
+          vsa:MI2/m vsa:ML4/m vsa:MQ7/m vsa:MQ8/m vsa:MN2/m tap
           vsa:MO2}
 }
 set cell_row {tap cell:MP1 cell:MP2 well cell:MN1 cell:MN2 tap}
@@ -49,7 +49,7 @@ set ports {BL BLB RD_EN WR_EN EQ SAE VBI VBP VPC CSO CSOB Q VDD VSS}
 set edge_nets {^(WLRW_[0-9]+|WLW_[0-9]+|REF|REFSET)$}
 
 # Nets whose tracks take the rows nearest the devices
-set near_nets {CSO CSOB G5 G7 FOOT O OB X1 X2 TAIL QI QIB QA QB}
+set near_nets {CSO CSOB G5 G7 FOOT O OB X1 X2 TAIL ON OBN QI QIB QA QB}
 
 # ------------------------------------------------------------------------------
 # Drawing rules, um

@@ -70,49 +70,70 @@ C {lab_pin.sym} 820 420 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 820 480 0 1 {name=l42 lab=X2}
 C {lab_pin.sym} 780 450 0 0 {name=l43 lab=SAE}
 C {lab_pin.sym} 820 450 0 1 {name=l44 lab=VDD}
-T {output latch holds Q until the next read: O low sets, OB low resets} 0 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MQ1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {buffers: O and OB see equal loads whatever the output latch holds; the latch gates alone biased the decision towards the last value read} 0 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 220 630 0 1 {name=l46 lab=QI}
+C {lab_pin.sym} 220 630 0 1 {name=l46 lab=ON}
 C {lab_pin.sym} 180 600 0 0 {name=l47 lab=O}
 C {lab_pin.sym} 220 600 0 1 {name=l48 lab=VDD}
-T {NAND of O and QIB} 290 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MQ2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} 420 630 0 1 {name=l50 lab=QI}
-C {lab_pin.sym} 380 600 0 0 {name=l51 lab=QIB}
+C {lab_pin.sym} 420 630 0 1 {name=l50 lab=OBN}
+C {lab_pin.sym} 380 600 0 0 {name=l51 lab=OB}
 C {lab_pin.sym} 420 600 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=MQ3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 720 0 1 {name=l53 lab=QI}
-C {lab_pin.sym} 220 780 0 1 {name=l54 lab=QA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 720 0 1 {name=l53 lab=ON}
+C {lab_pin.sym} 220 780 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 180 750 0 0 {name=l55 lab=O}
 C {lab_pin.sym} 220 750 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MQ4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 870 0 1 {name=l57 lab=QA}
-C {lab_pin.sym} 220 930 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 180 900 0 0 {name=l59 lab=QIB}
-C {lab_pin.sym} 220 900 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MQ5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 620 630 0 1 {name=l62 lab=QIB}
-C {lab_pin.sym} 580 600 0 0 {name=l63 lab=OB}
-C {lab_pin.sym} 620 600 0 1 {name=l64 lab=VDD}
-T {NAND of OB and QI} 690 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MQ6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 820 630 0 1 {name=l66 lab=QIB}
-C {lab_pin.sym} 780 600 0 0 {name=l67 lab=QI}
-C {lab_pin.sym} 820 600 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MQ7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 720 0 1 {name=l69 lab=QIB}
-C {lab_pin.sym} 620 780 0 1 {name=l70 lab=QB}
-C {lab_pin.sym} 580 750 0 0 {name=l71 lab=OB}
-C {lab_pin.sym} 620 750 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MQ8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 870 0 1 {name=l73 lab=QB}
-C {lab_pin.sym} 620 930 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 580 900 0 0 {name=l75 lab=QI}
-C {lab_pin.sym} 620 900 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 1 {name=l57 lab=OBN}
+C {lab_pin.sym} 420 780 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 380 750 0 0 {name=l59 lab=OB}
+C {lab_pin.sym} 420 750 0 1 {name=l60 lab=VSS}
+T {output latch holds Q until the next read: O low sets, OB low resets} 0 840 0 0 0.25 0.25 {}
+T {NOR of ON and QI} 290 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MQ1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 870 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 220 930 0 1 {name=l62 lab=QA}
+C {lab_pin.sym} 180 900 0 0 {name=l63 lab=ON}
+C {lab_pin.sym} 220 900 0 1 {name=l64 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MQ2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l65 lab=QA}
+C {lab_pin.sym} 420 930 0 1 {name=l66 lab=QIB}
+C {lab_pin.sym} 380 900 0 0 {name=l67 lab=QI}
+C {lab_pin.sym} 420 900 0 1 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1050 0 0 {name=MQ3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1020 0 1 {name=l69 lab=QIB}
+C {lab_pin.sym} 220 1080 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 180 1050 0 0 {name=l71 lab=ON}
+C {lab_pin.sym} 220 1050 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1050 0 0 {name=MQ4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1020 0 1 {name=l73 lab=QIB}
+C {lab_pin.sym} 420 1080 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 380 1050 0 0 {name=l75 lab=QI}
+C {lab_pin.sym} 420 1050 0 1 {name=l76 lab=VSS}
+T {NOR of OBN and QIB} 690 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MQ5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 620 930 0 1 {name=l86 lab=QB}
+C {lab_pin.sym} 580 900 0 0 {name=l87 lab=OBN}
+C {lab_pin.sym} 620 900 0 1 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MQ6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l89 lab=QB}
+C {lab_pin.sym} 820 930 0 1 {name=l90 lab=QI}
+C {lab_pin.sym} 780 900 0 0 {name=l91 lab=QIB}
+C {lab_pin.sym} 820 900 0 1 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1050 0 0 {name=MQ7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1020 0 1 {name=l93 lab=QI}
+C {lab_pin.sym} 620 1080 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 580 1050 0 0 {name=l95 lab=OBN}
+C {lab_pin.sym} 620 1050 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1050 0 0 {name=MQ8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1020 0 1 {name=l97 lab=QI}
+C {lab_pin.sym} 820 1080 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 780 1050 0 0 {name=l99 lab=QIB}
+C {lab_pin.sym} 820 1050 0 1 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1020 630 0 1 {name=l78 lab=Q}
