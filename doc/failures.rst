@@ -846,7 +846,20 @@ NMOS) follows them. The schematic then read that 1, and on the extracted
 column ss, -40 C read all four values for the first time (0s of -17.9 and
 -11.5 mV), in 7.59 ns, while ss, 105 C went from 8.91 to 8.76 ns. The
 inverter outputs take tracks next to the devices in the drawn column, which
-took 0.35 ns off both ends at ss against tracks in the channel.
+took 0.35 ns off both ends at ss against tracks in the channel. The buffers are now 2 um over 1 um and the output stage 4 um over 2 um.
+
+**Read access at ss, 105 C.** With every value read at every corner, the
+access time at ss, 105 C and 1.08 V is the one left over 8 ns (read bench,
+extracted column, single runs). Attempts: a narrower VBP diode, which lifted
+the bitlines and cut I0 to 67 uA (8.86 ns, but the 0 at ss, -40 C fell to
+7.6 mV and failed, so it was not kept), the buffered VSA with its NOR latch
+on near tracks (8.91 to 8.76 ns), and buffers and output stage at twice the
+width (8.69 ns). WL_RW to SAE is 14 delay cells, 7.62 ns at ss, 105 C against
+6.22 ns at -40 C, and SAE to the output takes 1.04 ns on the extraction
+against 0.6 ns on the schematic. One cell less of T2 would save 0.54 ns there
+but take a sixth of the signal of a 0 at ss, -40 C, where column b's 0 leaves
+11.5 mV. The kit delay cell slows as it warms while the cell current grows,
+so a delay that shortens with temperature is the lever left.
 
 **Looser step control in the read bench.** trtol=15 cut the read bench's time
 points by 27 to 29% (868 to 638 at ff, 105 C) with its figures within 0.15 mV

@@ -71,22 +71,22 @@ C {lab_pin.sym} 820 480 0 1 {name=l42 lab=X2}
 C {lab_pin.sym} 780 450 0 0 {name=l43 lab=SAE}
 C {lab_pin.sym} 820 450 0 1 {name=l44 lab=VDD}
 T {buffers: O and OB see equal loads whatever the output latch holds; the latch gates alone biased the decision towards the last value read} 0 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 220 630 0 1 {name=l46 lab=ON}
 C {lab_pin.sym} 180 600 0 0 {name=l47 lab=O}
 C {lab_pin.sym} 220 600 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 420 630 0 1 {name=l50 lab=OBN}
 C {lab_pin.sym} 380 600 0 0 {name=l51 lab=OB}
 C {lab_pin.sym} 420 600 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 1 {name=l53 lab=ON}
 C {lab_pin.sym} 220 780 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 180 750 0 0 {name=l55 lab=O}
 C {lab_pin.sym} 220 750 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 720 0 1 {name=l57 lab=OBN}
 C {lab_pin.sym} 420 780 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 380 750 0 0 {name=l59 lab=OB}
@@ -134,13 +134,13 @@ C {lab_pin.sym} 820 1020 0 1 {name=l97 lab=QI}
 C {lab_pin.sym} 820 1080 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 780 1050 0 0 {name=l99 lab=QIB}
 C {lab_pin.sym} 820 1050 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MO1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MO1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1020 630 0 1 {name=l78 lab=Q}
 C {lab_pin.sym} 980 600 0 0 {name=l79 lab=QIB}
 C {lab_pin.sym} 1020 600 0 1 {name=l80 lab=VDD}
 T {drives the pin} 1090 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 720 0 1 {name=l81 lab=Q}
 C {lab_pin.sym} 1020 780 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 980 750 0 0 {name=l83 lab=QIB}
