@@ -35,10 +35,13 @@ xcq13 q13 0 cap_cmim w=4u l=4u
 xcq14 q14 0 cap_cmim w=4u l=4u
 xcq15 q15 0 cap_cmim w=4u l=4u
 
-* reltol relaxed to 1e-3 as in the macro bench. At 2e-3 and 4e-3, and with
-* trtol=30 and a 10 ns tmax, the run stops with a time step too small just
-* before the power detector releases REFSET; trtol=15 and itl4=30 leave every
-* time point unchanged.
+* reltol relaxed to 1e-3 as in the macro bench. ngspice runs any deck with
+* XSPICE devices at trtol 1 and ignores a plain trtol, and the delay cells of
+* pulse_timer then hold the step near 25 ps for as long as a chain runs, at ss
+* the whole write cycle. xtrtol=7 would halve the time points, but it delays
+* the write chain by up to 4%, which at ss loses every second write, and with
+* steps of 0.5 to 2 ns the run can stop with a time step too small as the
+* power detector trips.
 .option reltol=1e-3
 .tran 20p {tstop} 0 2n
 
