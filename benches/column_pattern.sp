@@ -38,8 +38,8 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 * reltol relaxed to 1e-3 as in the macro bench. ngspice runs any deck with
 * XSPICE devices at trtol 1 and ignores a plain trtol, and the delay cells of
 * pulse_timer then hold the step near 25 ps for as long as a chain runs, at ss
-* the whole write cycle. xtrtol=7 would halve the time points, but it delays
-* the write chain by up to 4%, which at ss loses every second write, and with
+* the whole write cycle. xtrtol=7 would halve the run time, but it delays
+* the write chain by 2 to 5%, which at ss loses every second write, and with
 * steps of 0.5 to 2 ns the run can stop with a time step too small as the
 * power detector trips.
 .option reltol=1e-3
