@@ -37,6 +37,11 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 * Relax reltol to the ngspice default for this bench only, which halves its
 * time points. At tt the two settings gave the same bit errors, rail figures
 * and charges within 0.5% (16,668 against 7,743 points).
+* ngspice also holds trtol at 1 here, because the deck has XSPICE devices,
+* and the delay chains of pulse_timer set the step in every access cycle.
+* xtrtol=7 cut the run by 40% at tt and ss with the same bit errors and rails,
+* but a run at ss with a 0.5 ns tmax stopped with a time step too small as
+* the power detector tripped, so it is not used.
 .option reltol=1e-3
 .tran 20p {tstop} 0 2n
 
