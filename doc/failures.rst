@@ -738,9 +738,32 @@ d_cosim. At ss it spends about 700 points on each 20 ns access, with steps of
 left every time point unchanged, and reltol of 2e-3 or 4e-3, or trtol=30 with a
 10 ns tmax, stopped with timestep too small just before the detector releases
 REFSET (about 441 ns). The bench is a record run (``make column-pattern``)
-until its points per cycle are cut. What forces the short steps is not found;
-the write chain of pulse_timer still switches 15 to 20 ns after the clock edge
-at ss, and the d_cosim bridges' breakpoints were not tested.
+until its points per cycle are cut.
+
+**What sets the step.** ngspice runs any deck that holds XSPICE devices (the
+bridges and d_cosim) at trtol 1 and ignores a plain trtol option, which is
+why trtol=15 changed nothing; only xtrtol overrides it. At trtol 1 the delay
+cells of pulse_timer hold the step at 10 to 55 ps for as long as a chain
+runs, and at ss the write chain runs through the whole 20 ns cycle (step
+estimates ranked by node in a hand run of a write cycle; tmax, the print
+step and the source and bridge breakpoints add about 11 points a clock edge).
+With xtrtol=7 a four-access run at ss fell from 598 to 358 CPU-s and the
+macro bench from 13.7 to 8.4 CPU-minutes at ss with the same bit errors and
+rails within 1.4 mV, but a full column_pattern run at ss still took 54.7
+CPU-minutes, the timer slipped 2 to 5%, and a run at ss with a 0.5 ns tmax
+stopped with timestep too small as the power detector tripped (hand runs of
+the decks that signoff wrote, schematic with column 15 extracted). Neither
+bench uses it.
+
+**Back-to-back writes at ss.** The write chain (2 + 17 + 1 + 17 delay cells)
+ends 18.46 ns after its clock edge at ss in the column_pattern deck. With
+the chain 0.2 to 0.3 ns slower (18.79 ns, xtrtol=2) the second of two writes
+in a row kept a WR_EN of only 0.6 to 1.3 ns and was lost. The margin is
+therefore inside the integration error at nominal ss, and at 1.0 V or with
+mismatch the second write is likely lost. The 17-cell pulses come from the
+write flip at ss (section 1.7), so the pulses and the 20 ns cycle are in
+conflict at ss; the macro bench, which never writes twice in a row, does not
+see it.
 
 **Writes of 0 in the column pattern at ss.** In the hand run at ss the first
 pass reads every 0 of column 15 wrong (8 of 16) and the load columns alike,
