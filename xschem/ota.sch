@@ -40,13 +40,13 @@ C {lab_pin.sym} 1360 390 0 1 {name=l19 sig_type=std_logic lab=MIRP}
 C {lab_pin.sym} 1360 360 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 360 0 0 {name=MOFFP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 330 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1640 360 0 0 {name=l22 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1640 360 0 0 {name=l22 sig_type=std_logic lab=END}
 C {lab_pin.sym} 1680 390 0 1 {name=l23 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1680 360 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {output devices off, OUT released} 1730 350 0 0 0.2 0.2 {}
+T {output devices off until the delayed enable} 1730 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 520 0 0 {name=MOFFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 490 0 1 {name=l25 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 40 520 0 0 {name=l26 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 40 520 0 0 {name=l26 sig_type=std_logic lab=ENDB}
 C {lab_pin.sym} 80 550 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 520 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {bias} 0 680 0 0 0.25 0.25 {}
@@ -128,41 +128,41 @@ C {lab_pin.sym} 1360 1930 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 1960 0 0 {name=l82 sig_type=std_logic lab=MIRP}
 C {lab_pin.sym} 1360 1990 0 1 {name=l83 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1360 1960 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1960 0 0 {name=M10 l=2u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1960 0 0 {name=M10 l=2u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 1930 0 1 {name=l85 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1640 1960 0 0 {name=l86 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1680 1990 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 1960 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {wider than M6, whose drain sits higher} 1730 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 2120 0 0 {name=MI0N l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the systematic offset: the V_WL level is that of the weaker ota it replaced} 1730 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 2120 0 0 {name=MI0N l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2090 0 1 {name=l89 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 40 2120 0 0 {name=l90 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 80 2150 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 2120 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {I0, a quarter of IBIAS} 130 2110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 2120 0 0 {name=MI0P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 2120 0 0 {name=MI0P l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 2090 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 2120 0 0 {name=l94 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 400 2150 0 1 {name=l95 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 400 2120 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {class-AB output: sixteen-fold mirrors of the two diodes, so only the rail capacitance compensates} 0 2280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 2480 0 0 {name=MDP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 2480 0 0 {name=MDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 2450 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 2480 0 0 {name=l98 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 80 2510 0 1 {name=l99 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 80 2480 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 2480 0 0 {name=MOUT l=0.5u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 2480 0 0 {name=MOUT l=0.13u w=16u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 2450 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 2480 0 0 {name=l102 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 400 2510 0 1 {name=l103 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 400 2480 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {16 fingers of MDP: 16 I0 standing, eight times the tail at full imbalance} 450 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2480 0 0 {name=MDN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2480 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2450 0 1 {name=l105 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 680 2480 0 0 {name=l106 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 720 2510 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 2480 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2480 0 0 {name=MSINK l=0.5u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2480 0 0 {name=MSINK l=0.13u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 2450 0 1 {name=l109 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1000 2480 0 0 {name=l110 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1040 2510 0 1 {name=l111 sig_type=std_logic lab=VSS}
@@ -178,3 +178,43 @@ C {lab_pin.sym} 360 3400 0 0 {name=l906 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 400 3430 0 1 {name=l907 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 3400 0 1 {name=l908 sig_type=std_logic lab=VSS}
 T {late enable: its edge comes after the standby holds let go, so the kicks that it drives are not shunted} 480 3390 0 0 0.2 0.2 {}
+T {delayed output enable: the rail lands by charge sharing while the ota biases itself} 0 3560 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 60 3760 0 0 {name=RDLY w=0.5e-6 l=24e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 3730 0 0 {name=l909 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 60 3790 0 0 {name=l910 sig_type=std_logic lab=ENR}
+T {about 4 ns with CDLY at tt; longer at ss, where the share is slowest} 130 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 380 3760 0 0 {name=CDLY model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 3730 0 0 {name=l911 sig_type=std_logic lab=ENR}
+C {lab_pin.sym} 380 3790 0 0 {name=l912 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3760 0 0 {name=MDLP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 3730 0 1 {name=l913 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 3760 0 0 {name=l914 sig_type=std_logic lab=ENR}
+C {lab_pin.sym} 720 3790 0 1 {name=l915 sig_type=std_logic lab=ENDB}
+C {lab_pin.sym} 720 3760 0 1 {name=l916 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 3760 0 0 {name=MDLN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 3730 0 1 {name=l917 sig_type=std_logic lab=ENDB}
+C {lab_pin.sym} 1000 3760 0 0 {name=l918 sig_type=std_logic lab=ENR}
+C {lab_pin.sym} 1040 3790 0 1 {name=l919 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 3760 0 1 {name=l920 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 3760 0 0 {name=MDLP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3730 0 1 {name=l921 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 3760 0 0 {name=l922 sig_type=std_logic lab=ENDB}
+C {lab_pin.sym} 1360 3790 0 1 {name=l923 sig_type=std_logic lab=END}
+C {lab_pin.sym} 1360 3760 0 1 {name=l924 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 3760 0 0 {name=MDLN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 3730 0 1 {name=l925 sig_type=std_logic lab=END}
+C {lab_pin.sym} 1640 3760 0 0 {name=l926 sig_type=std_logic lab=ENDB}
+C {lab_pin.sym} 1680 3790 0 1 {name=l927 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 3760 0 1 {name=l928 sig_type=std_logic lab=VSS}
+T {bleeds: half of IBIAS into each mirror diode, so neither side starves while the pair is steered and the output recovers within a few ns} 0 3920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 4120 0 0 {name=MBLL l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 4090 0 1 {name=l929 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 40 4120 0 0 {name=l930 sig_type=std_logic lab=BIASP}
+C {lab_pin.sym} 80 4150 0 1 {name=l931 sig_type=std_logic lab=LEFT}
+C {lab_pin.sym} 80 4120 0 1 {name=l932 sig_type=std_logic lab=VDD}
+T {4 um2 each: their mismatch adds under 0.5 mV of offset} 130 4110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 4120 0 0 {name=MBLR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 4090 0 1 {name=l933 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 4120 0 0 {name=l934 sig_type=std_logic lab=BIASP}
+C {lab_pin.sym} 400 4150 0 1 {name=l935 sig_type=std_logic lab=RIGHT}
+C {lab_pin.sym} 400 4120 0 1 {name=l936 sig_type=std_logic lab=VDD}

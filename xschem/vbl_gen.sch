@@ -110,7 +110,7 @@ C {lab_pin.sym} 40 1600 0 0 {name=l68 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 80 1630 0 1 {name=l69 sig_type=std_logic lab=IBO}
 C {lab_pin.sym} 80 1600 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {own ota, eight times the vwl_gen ota: the write replicas draw 23 uA at ff, 105 C} 130 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 1600 0 0 {name=MIW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1600 0 0 {name=MIW l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 1600 0 0 {name=l72 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 400 1630 0 1 {name=l73 sig_type=std_logic lab=IBW}
@@ -123,17 +123,17 @@ C {lab_pin.sym} 720 1630 0 1 {name=l77 sig_type=std_logic lab=IBR}
 C {lab_pin.sym} 720 1600 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {sense bias ota} 770 1590 0 0 0.2 0.2 {}
 T {reference divider, VDD x 0.363, so V_BL is 0.79 V at 1.08 V: V_WL plus the cell NMOS threshold with body effect plus 50 mV at ss, -40 C; compensated so REF lands on its level when the footer closes} 0 1760 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=101.95e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=101.12e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1930 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 1990 0 0 {name=l80 sig_type=std_logic lab=REF}
-C {sg13g2_pr/rhigh.sym} 380 1960 0 0 {name=RBOT w=0.5e-6 l=58.05e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 380 1960 0 0 {name=RBOT w=0.5e-6 l=58.88e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 1930 0 0 {name=l81 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 380 1990 0 0 {name=l82 sig_type=std_logic lab=FOOT}
-C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CTOP model=cap_cmim w=45.6u l=45.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1960 0 0 {name=CTOP model=cap_cmim w=45.92u l=45.92u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1930 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 1990 0 0 {name=l84 sig_type=std_logic lab=REF}
 T {capacitors in the inverse ratio of the resistors} 770 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 1960 0 0 {name=CBOT model=cap_cmim w=60.42u l=60.42u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1960 0 0 {name=CBOT model=cap_cmim w=60.18u l=60.18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1930 0 0 {name=l85 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1020 1990 0 0 {name=l86 sig_type=std_logic lab=FOOT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1960 0 0 {name=MFOOT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -175,7 +175,7 @@ C {sg13g2_pr/cap_cmim.sym} 380 2680 0 0 {name=CRES model=cap_cmim w=154u l=154u 
 C {lab_pin.sym} 380 2650 0 0 {name=l110 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 380 2710 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {35 pF on the rail, always; a write returns up to 1.1 pC within 2 ns} 450 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=90.8u l=90.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=89.8u l=89.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2650 0 0 {name=l112 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2710 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {18 pF held at VSS in standby; with the switch junctions the rail lands at 0.646 VDD, between its levels at tt and ss} 770 2670 0 0 0.2 0.2 {}

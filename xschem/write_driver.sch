@@ -98,7 +98,7 @@ C {lab_pin.sym} 420 480 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 380 450 0 0 {name=l63 lab=WR_EN}
 C {lab_pin.sym} 420 450 0 1 {name=l64 lab=VSS}
 T {about 5 uA} 490 430 0 0 0.2 0.2 {}
-T {lowering paths stop near V_BL by themselves, then the rail holds them} 0 540 0 0 0.25 0.25 {}
+T {lowering paths stop near V_BL by themselves, then the weak rail switches trim them} 0 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M13 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l65 lab=BL}
 C {lab_pin.sym} 220 630 0 1 {name=l66 lab=N13}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 220 720 0 1 {name=l69 lab=N13}
 C {lab_pin.sym} 220 780 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 180 750 0 0 {name=l71 lab=S1}
 C {lab_pin.sym} 220 750 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l73 lab=VBL}
 C {lab_pin.sym} 420 630 0 1 {name=l74 lab=BL}
 C {lab_pin.sym} 380 600 0 0 {name=l75 lab=S1N}
 C {lab_pin.sym} 420 600 0 1 {name=l76 lab=VDD}
-T {final settle onto the rail and the 20 uA of M13} 490 580 0 0 0.2 0.2 {}
+T {holds BL against the 20 uA of M13; at 8 um half of each lowering passed into the rail} 490 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M14 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l77 lab=BLB}
 C {lab_pin.sym} 620 630 0 1 {name=l78 lab=N14}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 620 720 0 1 {name=l81 lab=N14}
 C {lab_pin.sym} 620 780 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 580 750 0 0 {name=l83 lab=S0}
 C {lab_pin.sym} 620 750 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M12 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l85 lab=VBL}
 C {lab_pin.sym} 820 630 0 1 {name=l86 lab=BLB}
 C {lab_pin.sym} 780 600 0 0 {name=l87 lab=S0N}
@@ -143,3 +143,18 @@ C {lab_pin.sym} 420 870 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 420 930 0 1 {name=l94 lab=BLB}
 C {lab_pin.sym} 380 900 0 0 {name=l95 lab=S1N}
 C {lab_pin.sym} 420 900 0 1 {name=l96 lab=VDD}
+T {write enable inverted for the follower gate kick} 0 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1060 0 0 {name=MWIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1030 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 220 1090 0 1 {name=l98 lab=WRB}
+C {lab_pin.sym} 180 1060 0 0 {name=l99 lab=WR_EN}
+C {lab_pin.sym} 220 1060 0 1 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1060 0 0 {name=MWIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 1 {name=l101 lab=WRB}
+C {lab_pin.sym} 420 1090 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 380 1060 0 0 {name=l103 lab=WR_EN}
+C {lab_pin.sym} 420 1060 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 1060 0 0 {name=CKG model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1030 0 0 {name=l129 lab=WRB}
+C {lab_pin.sym} 1000 1090 0 0 {name=l130 lab=VG}
+T {write-edge kick: VG starts near its level instead of waiting on the weak MRN} 1070 1050 0 0 0.2 0.2 {}
