@@ -133,19 +133,19 @@ C {lab_pin.sym} 1680 1930 0 1 {name=l85 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1640 1960 0 0 {name=l86 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1680 1990 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 1960 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {sets the systematic offset: the V_WL level is that of the weaker ota it replaced} 1730 1950 0 0 0.2 0.2 {}
+T {narrower than M6: trims the systematic offset near zero at ss, where read stability is lowest} 1730 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 2120 0 0 {name=MI0N l=2u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2090 0 1 {name=l89 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 40 2120 0 0 {name=l90 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 80 2150 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 2120 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {I0, a quarter of IBIAS} 130 2110 0 0 0.2 0.2 {}
+T {I0, an eighth of IBIAS} 130 2110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 2120 0 0 {name=MI0P l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 2090 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 2120 0 0 {name=l94 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 400 2150 0 1 {name=l95 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 400 2120 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {class-AB output: sixteen-fold mirrors of the two diodes, so only the rail capacitance compensates} 0 2280 0 0 0.25 0.25 {}
+T {class-AB output: 32-fold mirrors of the two diodes, so only the rail capacitance compensates} 0 2280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2480 0 0 {name=MDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 2450 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 2480 0 0 {name=l98 sig_type=std_logic lab=PG}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 400 2450 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 2480 0 0 {name=l102 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 400 2510 0 1 {name=l103 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 400 2480 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {16 fingers of MDP: 16 I0 standing, eight times the tail at full imbalance} 450 2470 0 0 0.2 0.2 {}
+T {32 fingers of MDP at minimum length, so PG stays fast: 4 IBIAS standing, about 36 times the tail at full imbalance} 450 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2480 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2450 0 1 {name=l105 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 680 2480 0 0 {name=l106 sig_type=std_logic lab=NG}

@@ -109,20 +109,20 @@ C {lab_pin.sym} 80 1570 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 1600 0 0 {name=l68 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 80 1630 0 1 {name=l69 sig_type=std_logic lab=IBO}
 C {lab_pin.sym} 80 1600 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {own ota, eight times the vwl_gen ota: the write replicas draw 23 uA at ff, 105 C} 130 1590 0 0 0.2 0.2 {}
+T {own ota: the write replicas draw 23 uA at ff, 105 C} 130 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 1600 0 0 {name=MIW l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 1600 0 0 {name=l72 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 400 1630 0 1 {name=l73 sig_type=std_logic lab=IBW}
 C {lab_pin.sym} 400 1600 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {vwl_gen ota} 450 1590 0 0 0.2 0.2 {}
+T {vwl_gen ota, as strong as this one, so a read is restored within its cycle} 450 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1600 0 0 {name=MIR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 1600 0 0 {name=l76 sig_type=std_logic lab=BIASP}
 C {lab_pin.sym} 720 1630 0 1 {name=l77 sig_type=std_logic lab=IBR}
 C {lab_pin.sym} 720 1600 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {sense bias ota} 770 1590 0 0 0.2 0.2 {}
-T {reference divider, VDD x 0.363, so V_BL is 0.79 V at 1.08 V: V_WL plus the cell NMOS threshold with body effect plus 50 mV at ss, -40 C; compensated so REF lands on its level when the footer closes} 0 1760 0 0 0.25 0.25 {}
+T {reference divider, VDD x 0.368: with the ota offset V_BL is 0.79 V at 1.08 V, V_WL plus the cell NMOS threshold with body effect plus 50 mV at ss, -40 C; compensated so REF lands on its level when the footer closes} 0 1760 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 60 1960 0 0 {name=RTOP w=0.5e-6 l=101.12e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1930 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 1990 0 0 {name=l80 sig_type=std_logic lab=REF}
@@ -178,7 +178,7 @@ T {35 pF on the rail, always; a write returns up to 1.1 pC within 2 ns} 450 2670
 C {sg13g2_pr/cap_cmim.sym} 700 2680 0 0 {name=CWAKE model=cap_cmim w=89.8u l=89.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2650 0 0 {name=l112 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2710 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {18 pF held at VSS in standby; with the switch junctions the rail lands at 0.646 VDD, between its levels at tt and ss} 770 2670 0 0 0.2 0.2 {}
+T {12.2 pF held at VSS in standby; the rail lands near 0.72 VDD, between its levels at ff and ss} 770 2670 0 0 0.2 0.2 {}
 T {wake by charge sharing: the rail, held at VDD in standby, is joined to the discharged CWAKE at EN and lands near 0.72 VDD} 0 2840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 3040 0 0 {name=MCLAMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3010 0 1 {name=l114 sig_type=std_logic lab=VDD}

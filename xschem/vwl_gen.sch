@@ -94,11 +94,11 @@ C {lab_pin.sym} 200 2130 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 380 2120 0 0 {name=CDEC model=cap_cmim w=136u l=136u m=1 spiceprefix=X}
 C {lab_pin.sym} 380 2090 0 0 {name=l114 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 380 2150 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {25 pF on the rail, always; less leaves the loop under 60 degrees at tt} 450 2110 0 0 0.2 0.2 {}
+T {28 pF, 43 pF with CWAKE: a read steps the rail by under 10 mV and the loop keeps 65 degrees at ff} 450 2110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 2120 0 0 {name=CWAKE model=cap_cmim w=99u l=99u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2090 0 0 {name=l116 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 700 2150 0 0 {name=l117 sig_type=std_logic lab=VSS}
-T {7.6 pF held at VDD in standby; the rail lands near 0.28 VDD, and the ota adds the rest} 770 2110 0 0 0.2 0.2 {}
+T {14.8 pF held at VDD in standby; the rail lands near 0.35 VDD, the middle of its levels (0.31 VDD at fs to 0.38 VDD at sf)} 770 2110 0 0 0.2 0.2 {}
 T {wake by charge sharing: CWAKE, held at VDD in standby, is joined to the discharged rail at EN and lands it within a few tens of mV of its level} 0 2280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2480 0 0 {name=MPRE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 2450 0 1 {name=l118 sig_type=std_logic lab=VDD}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 400 2450 0 1 {name=l122 sig_type=std_logic lab=SHARE}
 C {lab_pin.sym} 360 2480 0 0 {name=l123 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 400 2510 0 1 {name=l124 sig_type=std_logic lab=SHM}
 C {lab_pin.sym} 400 2480 0 1 {name=l125 sig_type=std_logic lab=VSS}
-T {stacked pair of minimum length, about 0.1 kOhm; in standby the middle node rises and cuts the leakage tenfold} 450 2470 0 0 0.2 0.2 {}
+T {stacked pair of minimum length, about 50 Ohm; in standby the middle node rises and cuts the leakage tenfold} 450 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 2560 0 0 {name=MSHB l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 2530 0 1 {name=l138 sig_type=std_logic lab=SHM}
 C {lab_pin.sym} 360 2560 0 0 {name=l139 sig_type=std_logic lab=EN}

@@ -86,18 +86,18 @@ C {lab_pin.sym} 1420 180 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 1380 150 0 0 {name=l55 lab=S0N}
 C {lab_pin.sym} 1420 150 0 1 {name=l56 lab=VSS}
 T {follower gate: one PMOS threshold below V_BL, biased only in writes} 0 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 450 0 0 {name=MRP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 450 0 0 {name=MRP l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 420 0 1 {name=l57 lab=VBL}
 C {lab_pin.sym} 220 480 0 1 {name=l58 lab=VG}
 C {lab_pin.sym} 180 450 0 0 {name=l59 lab=VG}
 C {lab_pin.sym} 220 450 0 1 {name=l60 lab=VDD}
-T {a quarter of M13, so M13 carries about 20 uA once BL is at V_BL. One eighth left BL 79 mV under V_BL at ss} 290 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MRN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as wide as M13, so M13 carries about 2.5 uA once BL is at V_BL: 16 columns at 20 uA pulled the rail down by 6 mV/ns in every write} 290 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MRN l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 420 0 1 {name=l61 lab=VG}
 C {lab_pin.sym} 420 480 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 380 450 0 0 {name=l63 lab=WR_EN}
 C {lab_pin.sym} 420 450 0 1 {name=l64 lab=VSS}
-T {about 5 uA} 490 430 0 0 0.2 0.2 {}
+T {about 2.5 uA, from the rail} 490 430 0 0 0.2 0.2 {}
 T {lowering paths stop near V_BL by themselves, then the weak rail switches trim them} 0 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M13 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l65 lab=BL}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 420 570 0 1 {name=l73 lab=VBL}
 C {lab_pin.sym} 420 630 0 1 {name=l74 lab=BL}
 C {lab_pin.sym} 380 600 0 0 {name=l75 lab=S1N}
 C {lab_pin.sym} 420 600 0 1 {name=l76 lab=VDD}
-T {holds BL against the 20 uA of M13; at 8 um half of each lowering passed into the rail} 490 580 0 0 0.2 0.2 {}
+T {holds BL at V_BL against M13; at 8 um half of each lowering passed into the rail} 490 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M14 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l77 lab=BLB}
 C {lab_pin.sym} 620 630 0 1 {name=l78 lab=N14}
