@@ -889,3 +889,52 @@ points by 27 to 29% (868 to 638 at ff, 105 C) with its figures within 0.15 mV
 and 0.02 ns at ff and at sf, 105 C, but the run at sf, -40 C stopped with
 timestep too small at 1.2 ns on node ibr of vbl_gen during power-up, where
 reltol 2e-4 had stopped before. It was not kept.
+
+1.10 Rail generators at wake and under load
+-------------------------------------------
+
+The figures below are single ``signoff sim`` runs of the wake, loop, column,
+stability and macro benches on the schematic of the generators, at the
+corner's own supply and temperature.
+
+**Slow wake after the level change.** At ss the V_WL wake capacitor landed
+the rail near 0.26 VDD while its level is now 0.357 VDD, about 110 mV short,
+and the ota then slewed at about 34 uA into 32.6 pF with a small-signal time
+constant near 31 ns (wake bench waveforms). The V_WL level runs from 0.312
+VDD at fs to 0.376 VDD at sf, so no one capacitor ratio lands every corner.
+The ota's output mirrors are now 32-fold at minimum length with I0 at IBIAS
+over 8, bleeds keep each mirror diode at IBIAS over 2 so a steered side does
+not starve, a delayed output enable holds the output stage off for 3 to 8 ns
+while the rail lands by charge sharing, and the V_WL rail holds 27.9 pF of
+decoupling and a 14.8 pF wake capacitor, landing near 0.35 VDD. The wake
+then settles in 7.2, 15.3, 13.6, 21.4 and 29.8 ns at tt, ss, sf, ff and fs,
+against 54.6 to 101 ns before. At fs V_WL lands 41 mV high, and at ff V_BL
+settles last.
+
+**Side roads on the way.** A 16 um input pair moved MID's landing by up to
+20 mV at ff through its gate capacitance, and it drifted for about 1 us, so
+the pair stays 8 um. Without the bleeds the output overshot 20 to 45 mV at
+wake. Output mirrors of 0.25 um length left the V_WL loop at 51 to 57
+degrees at ff. Source switches on the output mirrors, tried in place of the
+gate clamps, stopped the wake bench with timestep too small at 80 ns (ss).
+The stronger ota moved its systematic offset, which raised V_WL at ss by up
+to 9.5 mV and lowered V_BL by 10 mV, so M10 and the V_BL divider (now 0.368
+VDD) were trimmed again.
+
+**Rail disturbance in writes.** Every write's follower current (about 20 uA
+a column in M13 and M14) pulled V_BL down at about 6 mV/ns across 16
+columns, and the 8 um rail switches took about half of each bitline's
+lowering into the rail, a step of +48 mV at tt (macro bench waveforms). The
+follower now runs at about 2.5 uA with a kick capacitor on its gate at the
+write edge, and the rail switches are 4 um. vbl_rise fell from 93.0 to 62.3
+mV at tt and from 108.8 to 66.6 mV at ff, still over 30 mV. The first write
+after a wake also pulls bitlines still near their retention level up through
+the rail (-31 mV). An NMOS follower, tried first, pinned its gate at VDD at
+ss, where V_BL plus its threshold exceeds VDD, and left the bitline 46 mV
+under V_BL.
+
+**Costs of this change.** The lowered bitline at ss, -40 C now reaches 20 mV
+of V_BL in 3.37 ns against 2.08 ns, the 4-sigma stability stretch is 0.2543
+against its 0.25 at ss (200 samples, likely the new small ota devices), and
+with CEN low the generators draw about 137 uA more at tt. vwl_droop is 20.08
+mV at tt against 20, and 19.28 mV at ff.

@@ -312,68 +312,62 @@ is pending.
 V_WL and V_BL wake by charge sharing. In standby V_BL is clamped at VDD and
 V_WL held at VSS, each beside a wake capacitor held at the other rail, and the
 enable joins them so that each rail lands near its level within a few
-nanoseconds. The bias reference, the ota biases, IBR, A2 and VBP are kicked
-or held near their operating levels so that the loops take over at once. The
-wake bench starts from the standby operating point, samples CEN low with a
-kit register at 40 ns and times each node to 10 mV of its level at 1 us. The
-table gives the settling times in ns from the clock edge, from single runs
-of `signoff sim signoff/moclatch.toml wake --corner C` on the schematic
-netlists of the commit that brings this section.
+nanoseconds. The ota of each rail holds its output stage off for 3 to 8 ns
+after the enable, so the rail lands by charge sharing before the ota pushes,
+and then finishes the landing with output mirrors 32 times its input branch.
+The V_WL rail lands near 0.35 VDD, the middle of its corner levels (0.312 VDD
+at fs to 0.376 VDD at sf), with 27.9 pF of decoupling. The bias reference,
+IBR, A2 and VBP are kicked or held near their operating levels so that the
+loops take over at once. The wake bench starts from the standby operating
+point, samples CEN low with a kit register at 40 ns and times each node to
+10 mV of its level at 1 us. The table gives the settling times in ns from
+the clock edge, from single runs of `signoff sim signoff/moclatch.toml wake`
+on the schematic netlists of commit 0cbeb25.
 
 | Corner | settle_ns (row) | V_WL | V_BL | VRD | VBP | VPC | VBI |
 |---|---|---|---|---|---|---|---|
-| tt | 24.4 | 8.4 | 24.4 | 8.6 | 29.3 | 69 | 49 |
-| ss | 16.3 | 16.3 | 8.8 | 9.6 | 118 | 97 | 92 |
-| sf | 24.6 | 24.6 | 3.8 | 8.8 | 91 | 86 | 75 |
-| fs | 44.2 | 44.2 | 31.8 | 43.4 | 92 | 112 | 100 |
-| ff | 70.1 | 70.1 | 50.2 | 21.6 | 152 | 132 | 130 |
+| tt | 7.2 | 7.2 | 2.5 | 9.5 | 19.1 | 73.7 | 35.8 |
+| ss | 15.3 | 15.3 | 4.3 | 10.5 | 132.8 | 103.2 | 104.7 |
+| sf | 13.6 | 13.6 | 2.9 | 9.7 | 109.6 | 92.6 | 90.0 |
+| fs | 29.8 | 29.8 | 29.4 | 41.7 | 103.0 | 119.5 | 97.1 |
+| ff | 21.4 | 17.9 | 21.4 | 18.6 | 145.2 | 145.8 | 127.7 |
 
-The PMOS-strong cell's levels slowed this wake. In the CI run of commit
-87281cc the row gives 54.6, 101, 34.9, 70.9 and 39.9 ns at tt, ss, ff, sf and
-fs (wake bench, schematic): V_WL now settles last, behind a divider started by
-two write replicas and one stepped read replica in place of eight and three,
-while V_BL at ff settles faster than before with its ota at twice the bias.
-The table above is that of the earlier levels. The row holds nowhere now.
-With the earlier levels the row held at ss only. Both otas then ran at a lower bias, so that the
-current with CEN low is no higher than it was before the fast wake (below).
-The charge share lands V_BL at about 0.646 VDD, while the loop holds it at
-0.638 VDD at tt, 0.649 at ss and 0.614 at ff (from the systematic offset of
-the class-AB ota), and the slower ota removes that landing error in tens of
-nanoseconds. At ff the error is about 40 mV, and V_WL, whose write replicas
-hang on V_BL, follows it. These causes are read from the final levels and
-settling times of the runs above; the waveforms were not examined. With a
-wake capacitor 1.4% larger V_BL settled in 3.6 ns at tt but in 48 ns at ss,
-so one trim of the landing cannot serve every corner at this bias.
+The row holds at tt, ss and sf and is missed at fs, where V_WL lands about
+41 mV high and the ota removes the error in about 30 ns, and at ff, where
+V_BL settles last. Before this change the row gave 54.6, 101, 34.9, 70.9 and
+39.9 ns at tt, ss, ff, sf and fs (CI run of 87281cc). The sense bias lines
+VBP, VPC and VBI take 19 to 146 ns; they are outside the row, which times
+V_WL and V_BL only, and no run shows what they cost the first read after a
+wake.
 
 Each loop is opened at its amplifier input inside the real block, with its
 real loads. The phase margins below, in degrees, come from single runs of
-the loop benches on the schematic of the same commit.
+the loop benches on the schematic: the V_WL and V_BL loops on the netlists of
+commit a3982f2, the VRD and VBP loops on an earlier commit whose sense_bias
+is unchanged since.
 
 | Loop | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| V_WL (vwl_loop) | 76.8 | 77.6 | 75.2 | 76.4 | 78.1 |
-| V_BL (vbl_loop) | 90.8 | 86.7 | 102.9 | 87.0 | 92.9 |
+| V_WL (vwl_loop) | 68.3 | 74.4 | 63.4 | 72.1 | 69.1 |
+| V_BL (vbl_loop) | 82.1 | 82.5 | 80.8 | 81.9 | 82.7 |
 | VRD (vrd_loop) | 86.3 | 76.2 | 123.0 | 79.9 | 122.2 |
 | VBP diode replica (vbp_loop) | 92.0 | 92.7 | 93.0 | 92.3 | 96.6 |
 
 The bias reference of vbl_gen starts from a dead supply with the enable high
 (bias_start bench, 1 us and 1 ms ramps) at every corner: its current is at
 90% of its final value before the ramp ends, and settles at 1.6 to 2.8 uA.
-That bench was run before the ota bias was cut and not since; the reference
-itself did not change.
 
-With CEN low, vbl_gen, vwl_gen and sense_bias draw 370 uA at tt and 1.2 V
-(58, 16 and 297 uA), against 462 uA with the first fast wake and 372 uA on
-main before it. These are operating points of the schematic with the enable
-held high and the loads of the wake bench, a hand-run copy of that deck
-with main's and this branch's generator netlists. The otas now take a
-quarter of their bias as the standing current of the output diodes, the
-V_BL ota half and the V_WL ota a quarter of its former bias, and the read
-level amplifier half of its tail.
+With CEN low, vbl_gen, vwl_gen and sense_bias draw about 0.53 mA at tt and
+1.2 V: sense_bias 293 uA (149 uA in the diode that sets VBI, 72 uA in the
+read level's output stage, 54 uA in the VPC replica and 25 uA in the VBP
+diode), and the two generators about 100 uA before this change and about
+137 uA more after it (operating points of the schematic from hand-run decks;
+the figure after the change is from the generator work's own runs).
 
 The rails bench (back-to-back accesses, V_WL droop and V_BL rise) ran over 30
-CPU-minutes and stays out of the sign-off configuration, so the in-cycle
-restore of both rails is not shown.
+CPU-minutes and stays out of the sign-off configuration. The macro bench
+prints the droop and rise over its whole pattern (rows vwl_droop and
+vbl_rise).
 
 ### 2.6 Cell and levels
 
