@@ -11,7 +11,7 @@ covers it. R1 to R11 came from the first review of the plan, C1 to C3 from the
 second, N1 to N5 from simulation of the first cut, and F1 to F11 and G1 to G5
 from the review of the first cut and of the changed plan, P1 to P3 from
 the layout and the crossing runs, S1 to S3 from the reads at the cold
-corner, and H1 to H7 and I1 to I7 from the review of the corner work and of
+corner and S4 from those at the hot slow corner, and H1 to H7 and I1 to I7 from the review of the corner work and of
 the changed sense path and cell. Where the covering run is not built yet, the item stands in
 signoff/pending.
 
@@ -126,6 +126,10 @@ signoff/pending.
    S3   CSA mirror mismatch at I0 near 40 uA a side is a serious   None yet: I0 near the cell current, or an offset sense_errors row (pending)
         current offset of one or two microamperes, and             sampled and cancelled in each read
         every sense_errors sample misreads
+   S4   The VSA output latch loads O and OB with gates   serious   O and OB each drive an inverter, whose loads     read bench at every corner and end, every
+        whose charge depends on the value it holds, so             are equal before the decision, ahead of a NOR    output latch starting at the opposite value
+        the latch leans about 10 mV towards the last               output latch
+        value read; at ss, 105 C a 1 of 8.6 mV read 0
    H1   NMOS-strong cell: V_WL at 0.316 V against a      serious   PMOS-strong cell, 4 um x 0.3 um PMOS over the    stability row at every corner; read bench prints
         0.335 V threshold at ss, -40 C, a 0 cell reads             2 um x 0.85 um NMOS, V_WL at 71.4% towards a     I_C at ss, -40 C; cell table in doc/devices.rst
         0.46 uA and 134 mV of read room go unused                  stepped read replica
