@@ -938,3 +938,16 @@ of V_BL in 3.37 ns against 2.08 ns, the 4-sigma stability stretch is 0.2543
 against its 0.25 at ss (200 samples, likely the new small ota devices), and
 with CEN low the generators draw about 137 uA more at tt. vwl_droop is 20.08
 mV at tt against 20, and 19.28 mV at ff.
+
+**Macro power-up at ss after the generator change.** The macro bench at ss
+stops with timestep too small at 322 ns of its supply ramp (0.32 of its 0.5
+us ramp, near the power detector's trip), at its reltol of 1e-3 and at
+2e-3, with no node named. The same deck at reltol 5e-4 runs to the end in
+1,005 CPU-s with 8,839 points (hand run of the deck that signoff wrote,
+commit 0cbeb25) and gives the 48 bit errors of the CI run of bf6ed09, but
+not the same way: the write of the inverse is lost in every bit, the first
+and last reads return 1 for every 0, and the two reads between return the
+checkerboard. V_WL moves 23.0 mV and V_BL 46.0 mV there. The bench stays at
+1e-3, because 5e-4 at every corner would take about 60 more CPU-minutes of
+CI, so the ss rows of the macro have no figure in CI.
+
