@@ -37,53 +37,51 @@ The table gives each row of the specification with its worst figure over
 the corners and samples that the row names. The sense column (cells,
 reference cell, csa and vsa) is simulated from its extracted layout in every
 bench; every other block is its schematic, and no figure comes from the
-model. Figures marked CI bf6ed09 come from the whole CI run of that commit,
-which took 46 minutes on 8 cores and 329 CPU-minutes, and those marked CI
-87281cc from the run before it, which bf6ed09 repeats for every bench but the
-read bench (back at reltol 1e-4) and the standby bench (at its own 2e-4).
-Those marked sim come from single runs of `signoff sim
-signoff/moclatch.toml BENCH --corner C`. The
-table of the latest whole run lands in `build/signoff/moclatch/spec/table.md`.
+model. Figures marked CI 1b606d5 come from the whole CI run of that commit,
+which took 47 minutes on 8 cores and 340 CPU-minutes; the commits after it
+change only documents and the reasons in signoff/pending. The table of the
+latest whole run lands in `build/signoff/moclatch/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | ss misreads both 0s at -40 C and takes 8.91 ns at 105 C; the other corners 5.31 to 7.55 ns | ss, -40 and 105 C, 1.08 V | CI bf6ed09 | open, see section 2.7 |
-| pattern, checkerboard and inverse | 0 bit errors | 48 (0 at tt and ff, 34 at sf, 25 at fs) | ss | CI 87281cc | open |
+| read_access, WL_RW to latch output | at most 8 ns | 8.69 ns; every value reads at every corner and end, 5.19 to 7.52 ns elsewhere | ss, 105 C, 1.08 V | CI 1b606d5 | open, see section 2.7 |
+| pattern, checkerboard and inverse | 0 bit errors | no figure at ss, where the run stops with timestep too small at 322 ns of power-up (48 in a hand run at reltol 5e-4); 9 at sf, 15 at fs, 0 at tt and ff | ss | CI 1b606d5 | open |
 | pattern_column | 0 bit errors | bench built, a run takes about 106 CPU-minutes, so out of CI | | hand runs, section 2.8 | open |
-| stability, mean - 3 sigma of 200 samples | at least 20 mV | 25.2 mV | ss, 1.08 V | CI 87281cc | met |
-| stability_4sigma (stretch) | at most 0.25 | 0.235 | ss, 1.08 V | CI 87281cc | met |
-| sense_errors, 100 samples | 0 read errors | 89 of 100 samples misread, up to 4 values | ss, -40 C, 1.08 V | CI bf6ed09 | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 10.23 uA, every cell holding | ff, 105 C, 1.32 V | CI bf6ed09 | open, see section 2.2 |
-| power | at most 1.5 mW | no model yet | tt | | open |
-| pattern_typical | 0 bit errors | 0 | tt | CI 87281cc | met |
-| pattern_low | 0 bit errors | 16 | ff, 1.08 V | CI 87281cc | open |
-| vwl_phase_margin | at least 60 deg | 66.2 deg | ff | CI 87281cc | met |
-| vbl_phase_margin | at least 60 deg | 83.0 deg | ss | CI 87281cc | met |
-| vrd_phase_margin (project row) | at least 60 deg | 75.6 deg | ss | CI 87281cc | met |
-| vbp_phase_margin (project row) | at least 60 deg | 91.9 deg | tt | CI 87281cc | met |
-| bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | CI 87281cc | met |
-| wake | at most 20 ns | 101 ns (34.9 to 70.9 ns elsewhere) | ss | CI 87281cc | open, see section 2.5 |
-| por_release | 0.6 to 1.0 V | 0.709 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | CI 87281cc | met |
-| por_preset | 0 errors | 0 | every corner, both ramps | CI 87281cc | met |
+| stability, mean - 3 sigma of 200 samples | at least 20 mV | 24.56 mV | ss, 1.08 V | CI 1b606d5 | met |
+| stability_4sigma (stretch) | at most 0.25 | 0.2543 | ss, 1.08 V | CI 1b606d5 | missed (stretch) |
+| sense_errors, 100 samples | 0 read errors | 83 of 100 samples misread, up to 3 values | ss, -40 C, 1.08 V | CI 1b606d5 | open |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | no figure: the run stops with timestep too small at 177 ns of its supply ramp (10.23 uA in CI bf6ed09) | ff, 105 C, 1.32 V | CI 1b606d5 | open, see section 2.2 |
+| power | at most 1.5 mW | no model yet; the macro bench at tt draws 41.2 pC a read, 21.7 pC a write and 0.544 mA idle, 1.89 mW alternating before the logic | tt | CI 1b606d5 (transistors) | open |
+| pattern_typical | 0 bit errors | 0 | tt | CI 1b606d5 | met |
+| pattern_low | 0 bit errors | 0 | ff, 1.08 V | CI 1b606d5 | met |
+| pattern_1v0 (stretch) | 0 bit errors | 56 (15 at tt) | ss, 1.0 V | CI 1b606d5 | missed (stretch) |
+| vwl_phase_margin | at least 60 deg | 63.4 deg | ff | CI 1b606d5 | met |
+| vbl_phase_margin | at least 60 deg | 80.8 deg | ff | CI 1b606d5 | met |
+| vrd_phase_margin (project row) | at least 60 deg | 75.6 deg | ss | CI 1b606d5 | met |
+| vbp_phase_margin (project row) | at least 60 deg | 91.9 deg | tt | CI 1b606d5 | met |
+| bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | CI 1b606d5 | met |
+| wake | at most 20 ns | 29.8 ns (7.2 at tt, 15.3 at ss, 13.6 at sf, 21.4 at ff) | fs | CI 1b606d5 | open, see section 2.5 |
+| por_release | 0.6 to 1.0 V | 0.709 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | CI 1b606d5 | met |
+| por_preset | 0 errors | 0 | every corner, both ramps | CI 1b606d5 | met |
 | model_access, logic and flow rows | | not built yet | | | open |
-| read_typical (project row) | 0 read errors | 0, 5.64 ns | tt | CI 87281cc | met |
-| write_typical (project row) | 0 bit errors | 0 | tt | CI 87281cc | met |
-| write_flip (project row) | flip within 0.7 of its pulse | 1.007 (0.25 to 0.62 elsewhere) | ss | CI 87281cc | open, see section 2.6 |
-| sense_offset (project row) | sigma at most 8.3 mV | 36.8 mV (29.5 mV at ff) | ss, 20 samples | CI 87281cc | open, see section 2.7 |
-| vwl_droop (project row) | at most 20 mV | 28.4 mV (17.5 to 24.8 mV elsewhere) | ff | CI 87281cc | open |
-| vbl_rise (project row) | at most 30 mV | 108.8 mV (55.1 to 93.0 mV elsewhere) | ff | CI 87281cc | open |
+| read_typical (project row) | 0 read errors | 0, 5.51 ns | tt | CI 1b606d5 | met |
+| write_typical (project row) | 0 bit errors | 0 | tt | CI 1b606d5 | met |
+| write_flip (project row) | flip within 0.7 of its pulse | 1.010 (0.27 to 0.62 elsewhere) | ss | CI 1b606d5 | open, see section 2.6 |
+| sense_offset (project row) | sigma at most 8.3 mV | 34.1 mV (28.8 mV at ff) | ss, 20 samples | CI 1b606d5 | open, see section 2.7 |
+| eq_kick (project row) | at most 10% of the smaller signal | 93.6% (18.8 to 49.7% elsewhere) | ss, -40 C | CI 1b606d5 | open, see section 2.7 |
+| low_sides (project row) | at most 20 mV | 16.8 mV (REFSET; WL_W 16.0, VSSA 9.7 mV) | ff, 105 C, 1.32 V | CI 1b606d5 | met |
+| vwl_droop (project row) | at most 20 mV | no figure at ss (power-up stop); 49.3 mV at fs, 23.3 at sf, 20.5 at tt, 19.2 at ff | fs | CI 1b606d5 | open |
+| vbl_rise (project row) | at most 30 mV | no figure at ss; 53.2 to 66.5 mV elsewhere | ff | CI 1b606d5 | open |
 | vwl_droop_column, vbl_rise_column (project rows) | 20 and 30 mV | out of CI with the column_pattern bench | | | open |
 
-In the CI run of commit 87281cc the PMOS-strong cell holds the stability row
-at every corner with the 4-sigma stretch row too, the macro writes and reads
-its pattern without error at tt and ff, the loops, the power detector rows,
-bias_start, read_typical and write_typical hold, and the planted write fault
-is caught. The slow corner still fails to read on the extracted column and
-its write flips only at the end of its pulse, so the pattern rows fail at
-ss, sf and fs. The generators' changed levels slowed the wake at every corner
-but ff, and the standby bench needs a tolerance of its own to pass its supply ramp at ff. Every row
-that is not met, and every part of the specification not built yet, stands
-in `signoff/pending` with its reason.
+In the CI run of commit 1b606d5 the read bench reads every value at every
+corner and temperature end on the extracted column for the first time, and
+only ss at 105 C is over the 8 ns of read_access. The macro writes and reads
+its pattern without error at tt, ff and ff at 1.08 V, but loses writes at sf
+and fs and stops during power-up at ss. The wake now holds at tt, ss and sf.
+The stability row holds at every corner, while its 4-sigma stretch row is
+now just over its bar. Every row that is not met, and every part of the
+specification not built yet, stands in `signoff/pending` with its reason.
 
 ### 2.1 Pattern
 
@@ -282,20 +280,22 @@ GDS=build/layout/sense_column.gds`, the project's own measure of LU.b and of
 the wide-metal spacing. signoff/moclatch.toml holds the sense column's layout
 key, so every bench of the macro simulates the extracted column (capacitance
 only) with every other block as its schematic; the simulated figures below
-come from single runs of those benches at tt (`signoff sim`).
+come from the CI run of commit 1b606d5 at tt, 1.2 V and 27 C, except the
+standby figure, which is older (that bench stopped on its supply ramp in
+this run).
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (sense_column.area_um2) | 24937 um2 with the 4 um x 0.3 um cell PMOS (21637 um2 before) | signoff run in the CI run of 87281cc, layout |
+| Area (sense_column.area_um2) | 26417 um2 with the buffered VSA (24937 um2 before it) | signoff run in the CI run of 1b606d5, layout |
 | DRC, kit deck | 0 errors | signoff run |
 | LVS | match | signoff run |
 | LU.b, largest distance from N+ to a tie | 14.83 um, 0 violations | make layout-rules |
 | Wide-metal spacing | 0 violations (smallest space beside a wide Metal1 line 0.85 um) | make layout-rules |
 | Read errors at tt | 0 | read bench, extracted column |
-| Access time at tt | 5.80 ns (5.42 ns on the schematic) | read bench, extracted column |
-| Sense signal at tt | 17.4 mV (23.0 mV on the schematic) | read bench, extracted column |
-| Write errors at tt, flip ratio | 0, 0.66 | column bench, extracted column |
-| Standby at ff, 105 C, 1.32 V | 11.07 uA | standby bench, 16 extracted columns |
+| Access time at tt | 5.51 ns | read bench, extracted column |
+| Smaller sense signal at tt | 70.0 mV (a 0; 113 mV for a 1) | read bench, extracted column |
+| Write errors at tt, flip ratio | 0, 0.37 | column bench, extracted column |
+| Standby at ff, 105 C, 1.32 V | 10.23 uA | standby bench, 16 extracted columns, CI run of bf6ed09 |
 
 The extracted wiring adds about 24 fF to CSO, 31 fF to CSOB and 65 fF to each
 bitline against the schematic's 12 fF estimate. With the first write pulses of
