@@ -406,34 +406,39 @@ read stability fixes (doc/failures.rst).
 ### 2.7 Sense budget
 
 The sense path integrates the difference of the cell and reference currents
-onto CSO and CSOB behind a fixed I0 of 70 to 85 uA from the bias reference.
+onto CSO and CSOB behind a fixed I0 of 70 to 95 uA from the bias reference.
 The table gives the budget at 1.08 V for every corner and both temperature
 ends: the signal of each value at SAE, the kick of CSO - CSOB when EQ falls
 (as a share of the smaller signal), the sense path's own offset sigma, the
 smaller signal over that sigma, I_C of a cell holding 0 and I0 over I_C at
 SAE. Signals, kicks and currents come from the read bench of the CI run of
-commit 87281cc on the extracted column (sf at -40 C from a single `signoff
-sim ... read --corner sf` run, since that CI run stopped at power-up). The
-offset is the sigma of 20 samples of the sense_offset bench (no cell or
-reference current, extracted column), which runs at the corner's own
-temperature and supply only: ss and ff from the CI run, tt, sf and fs from
-single `signoff sim ... sense_offset` runs of the same netlists. The budget is
-a signal of at least 50 mV for each value at ss and -40 C, and at least four
-times the offset sigma everywhere.
+commit 1b606d5 on the extracted column. The offset is the sigma of 20
+samples of the sense_offset bench (no cell or reference current, extracted
+column), which runs at the corner's own temperature and supply only: ss and
+ff from that CI run, tt, sf and fs from single `signoff sim ... sense_offset`
+runs of an earlier commit with the same csa and drawn csa stage. The budget
+is a signal of at least 50 mV for each value at ss and -40 C, and at least
+four times the offset sigma everywhere.
 
 | Corner | End | Read errors | Signal of 0 | Signal of 1 | EQ kick | Offset sigma | Smaller / sigma | I_C | I0 / I_C |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 C | 0 | 31.3 mV | 55.0 mV | 12.4 mV (40%) | | | 5.77 uA | 14.8 |
-| tt | 105 C | 0 | 34.7 mV | 19.2 mV | 5.5 mV (29%) | | | 9.59 uA | 8.8 |
-| tt | 27 C, 1.2 V | 0 | 68.5 mV | 112.8 mV | 13.9 mV (20%) | 37.8 mV | 1.8 | 12.6 uA | 7.7 |
-| ss | -40 C | 2 | 11.7 mV | 20.4 mV | 11.2 mV (96%) | 36.8 mV | 0.32 | 2.61 uA | 31.5 |
-| ss | 105 C | 0 | 23.6 mV | 10.9 mV | 5.7 mV (52%) | | | 6.42 uA | 11.7 |
-| ff | -40 C | 0 | 52.1 mV | 103.1 mV | 14.8 mV (28%) | | | 10.4 uA | 8.6 |
-| ff | 105 C | 0 | 44.4 mV | 26.2 mV | 5.1 mV (20%) | 29.5 mV at 1.32 V | 0.89 | 13.4 uA | 7.1 |
-| sf | -40 C | 0 | 18.1 mV | 34.7 mV | 10.3 mV (57%) | 38.8 mV | 0.47 | 4.60 uA | 19.5 |
-| sf | 105 C | 0 | 31.7 mV | 14.2 mV | 3.8 mV (27%) | | | 9.94 uA | 8.5 |
-| fs | -40 C | 0 | 29.8 mV | 69.6 mV | 12.6 mV (42%) | | | 5.83 uA | 13.8 |
-| fs | 105 C | 0 | 32.3 mV | 20.0 mV | 6.8 mV (34%) | 10.8 mV | 1.85 | 8.80 uA | 9.8 |
+| tt | -40 C | 0 | 31.7 mV | 54.8 mV | 12.4 mV (39%) | | | 5.85 uA | 14.6 |
+| tt | 105 C | 0 | 35.6 mV | 19.6 mV | 5.3 mV (27%) | | | 9.84 uA | 8.6 |
+| tt | 27 C, 1.2 V | 0 | 70.0 mV | 113 mV | 13.9 mV (20%) | 37.8 mV | 1.9 | 12.8 uA | 7.6 |
+| ss | -40 C | 0 | 11.8 mV | 20.7 mV | 11.0 mV (94%) | 34.1 mV | 0.35 | 2.67 uA | 30.8 |
+| ss | 105 C | 0 | 23.7 mV | 11.2 mV | 5.6 mV (50%) | | | 6.53 uA | 11.5 |
+| ff | -40 C | 0 | 53.5 mV | 103 mV | 14.9 mV (28%) | | | 10.7 uA | 8.4 |
+| ff | 105 C | 0 | 46.1 mV | 27.0 mV | 5.1 mV (19%) | 28.8 mV at 1.32 V | 0.94 | 13.9 uA | 6.9 |
+| sf | -40 C | 0 | 33.0 mV | 40.0 mV | 10.9 mV (33%) | 38.8 mV | 0.85 | 5.79 uA | 15.6 |
+| sf | 105 C | 0 | 32.5 mV | 14.6 mV | 3.8 mV (26%) | | | 10.2 uA | 8.3 |
+| fs | -40 C | 0 | 29.7 mV | 68.9 mV | 12.7 mV (43%) | | | 5.89 uA | 13.6 |
+| fs | 105 C | 0 | 33.1 mV | 20.3 mV | 6.7 mV (33%) | 10.8 mV | 1.9 | 9.00 uA | 9.6 |
+
+Every value now reads at every corner and end on the extracted column. Until
+the VSA change the 0s at ss and -40 C read as 1 with 11.8 and 18 mV of the
+right sign: the output latch loaded O and OB by the value it held and leaned
+about 10 mV towards the last value read, and the read bench starts every
+output latch at the opposite value (doc/failures.rst, section 1.9).
 
 The budget is missed at every corner. The signal at ss and -40 C is a quarter
 of its 50 mV, the offset sigma is three to five times what the signal can
