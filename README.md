@@ -396,12 +396,15 @@ netlists give the same figures).
 | sf | 28.7 mV | 59.0 mV | 28.7 mV | 0.198 |
 | fs | 32.9 mV | 60.9 mV | 32.9 mV | 0.159 |
 
-The write driver's follower and rail switches were widened, and its lowered
-bitline now comes within 20 mV of V_BL in 2.08 ns at ss and -40 C (budget
-1 ns). The column bench writes every case without error at every corner, but
-the flip at ss takes 1.007 of its 17-cell pulse against 0.7, because the
-written node is discharged by a cell NMOS whose gate sits at V_WL, which
-read stability fixes (doc/failures.rst).
+The write driver's follower now runs at about 2.5 uA with a kick on its gate
+at the write edge, and its rail switches are 4 um, so that the writes disturb
+V_BL less (section 2.5). Its lowered bitline comes within 20 mV of V_BL in
+3.37 ns at ss and -40 C (budget 1 ns; 2.08 ns with the former follower). The
+column bench writes every case without error at every corner, but the flip
+at ss takes 1.010 of its 17-cell pulse against 0.7, because the written node
+is discharged by a cell NMOS whose gate sits at V_WL, which read stability
+fixes (doc/failures.rst). These figures come from the CI run of commit
+1b606d5.
 
 ### 2.7 Sense budget
 
