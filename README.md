@@ -396,6 +396,10 @@ netlists give the same figures).
 | sf | 28.7 mV | 59.0 mV | 28.7 mV | 0.198 |
 | fs | 32.9 mV | 60.9 mV | 32.9 mV | 0.159 |
 
+After the generator change the CI run of commit 1b606d5 gives 24.56 mV at ss
+and a 4-sigma stretch figure of 0.2543 there, just over its 0.25; the other
+corners were not run again at 200 samples outside CI.
+
 The write driver's follower now runs at about 2.5 uA with a kick on its gate
 at the write edge, and its rail switches are 4 um, so that the writes disturb
 V_BL less (section 2.5). Its lowered bitline comes within 20 mV of V_BL in
