@@ -396,9 +396,10 @@ netlists give the same figures).
 | sf | 28.7 mV | 59.0 mV | 28.7 mV | 0.198 |
 | fs | 32.9 mV | 60.9 mV | 32.9 mV | 0.159 |
 
-After the generator change the CI run of commit 1b606d5 gives 24.56 mV at ss
-and a 4-sigma stretch figure of 0.2543 there, just over its 0.25; the other
-corners were not run again at 200 samples outside CI.
+After the generator change the CI run of commit 1b606d5 gives a row figure
+of 30.5, 24.6, 31.3, 26.9 and 28.9 mV at tt, ss, ff, sf and fs (the smaller
+of read and write stability, 200 samples each), and a 4-sigma stretch figure
+of 0.2543 at ss, just over its 0.25.
 
 The write driver's follower now runs at about 2.5 uA with a kick on its gate
 at the write edge, and its rail switches are 4 um, so that the writes disturb
