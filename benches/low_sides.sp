@@ -96,7 +96,12 @@ let low_side_mv = (low_ab + refset_mv + abs(low_ab - refset_mv))/2
 let read_errors = 0
 let t_end = t_sae + 4n
 foreach column qa qb qc qd qe qf qg qh qi qj qk ql qm qn qo qp
+  let q_end = -999
   meas tran q_end find v($column) at=$&t_end
+  if q_end < -900
+    echo "error: output $column not measured"
+    quit 1
+  end
   if q_end > half
     let read_errors = read_errors + 1
   end
