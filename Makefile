@@ -12,7 +12,7 @@ NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/sense_column.sp
 LAYOUT  := $(BUILD)/layout/sense_column.gds
 
 BENCH_INC := $(BUILD)/bench/macro_pattern.inc $(BUILD)/bench/column_pattern.inc \
-             $(BUILD)/bench/low_sides.inc
+             $(BUILD)/bench/low_sides.inc $(BUILD)/bench/retention.inc
 
 .PHONY: all netlists logic benches layout test clean
 .NOTPARALLEL:
@@ -118,6 +118,11 @@ $(BUILD)/bench/low_sides.inc: benches/low_sides.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@
 
+# Checkerboard in every cell of the retention bench
+$(BUILD)/bench/retention.inc: benches/retention.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) $< $@
+
 # All 16 words of the critical column, for the record at one corner
 # (CORNER=ss). A run takes about 106 CPU-minutes, over the 30 of one CI run, so
 # the bench stays out of the sign-off configuration until its points are cut.
@@ -174,6 +179,15 @@ macro-full:
 	signoff sim signoff/moclatch.toml macro --corner tt
 	rm -f $(BENCH_INC)
 
+
+# Retention of every cell at each corner and at both ends of the supply and
+# temperature ranges, for the record; CI runs fs at 105 C alone.
+RETENTION_JOBS ?= 2
+
+.PHONY: retention-crossings
+retention-crossings: all
+	signoff sim signoff/moclatch.toml retention --corner tt,ss,ff,sf,fs \
+	    --at temp=-40,105 --at vdd=1.08,1.32 -j $(RETENTION_JOBS) --out $(BUILD)/retention
 
 # Each block's shortest bench at the crossings of the corner ranges, once, for
 # the record in doc/crossings.rst. Nominal runs, no mismatch samples.

@@ -123,65 +123,18 @@ xcq15 q15 0 cap_cmim w=4u l=4u
 * Retention
 * ------------------------------------------------------------------------------
 * Every cell, the reference row too, must keep the state it held at 0.6 us
-* and still split its nodes by at least half of its own supply (bitline
-* over VSSA) at the end, so no cell may drift towards its trip point. The
-* cells sit in the drawn sense column, which runs flat from its extraction, so
-* their nodes are named as extracted.
+* and still split its nodes by at least half of its own supply at the end.
 
 .control
 set num_threads=1
 run
+let t_start = 0.6u
+let t_end = 1.6u
+.endc
 
-* a run that stopped early, or any measure that found nothing, fails the bench
-let tlast = time[length(time) - 1]
-if tlast < 1.6u
-  echo "error: the transient stopped before 1.6 us"
-  quit 1
-end
+.include retention_check.inc
 
-let retention_errors = 0
-let split_min = 10
-foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bl_end = -1
-  let blb_end = -1
-  let vssa_end = -1
-  meas tran bl_end find v(xarray.xcol{$col}.bl) at=1.6u
-  meas tran blb_end find v(xarray.xcol{$col}.blb) at=1.6u
-  meas tran vssa_end find v(vssa) at=1.6u
-  if (bl_end < 0) or (blb_end < 0) or (vssa_end < 0)
-    echo "error: a bitline or VSSA level was not measured"
-    quit 1
-  end
-  foreach cell xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xc9 xc10 xc11 xc12 xc13 xc14 xc15 xref
-    let split = v(xarray.xcol{$col}.xsc.{$cell}_dn) - v(xarray.xcol{$col}.xsc.{$cell}_dnb)
-    let split_early = 10
-    let split_end = 10
-    meas tran split_early find split at=0.6u
-    meas tran split_end find split at=1.6u
-    if (split_early = 10) or (split_end = 10)
-      echo "error: a cell split was not measured"
-      quit 1
-    end
-    let supply = bl_end - vssa_end
-    if blb_end < bl_end
-      let supply = blb_end - vssa_end
-    end
-    if supply <= 0
-      echo "error: no retention supply across the cells"
-      quit 1
-    end
-    let ratio = abs(split_end) / supply
-    if (split_early * split_end <= 0) or (ratio < 0.5)
-      let retention_errors = retention_errors + 1
-    end
-    if ratio < split_min
-      let split_min = ratio
-    end
-  end
-end
-let split_min_pct = split_min * 100
-echo "retention_errors = $&retention_errors"
-echo "split_min_pct = $&split_min_pct"
+.control
 quit 0
 .endc
 
