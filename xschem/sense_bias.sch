@@ -194,17 +194,12 @@ C {lab_pin.sym} 1220 1830 0 1 {name=l244 lab=VPH}
 C {lab_pin.sym} 1180 1800 0 0 {name=l245 lab=EN}
 C {lab_pin.sym} 1220 1800 0 1 {name=l246 lab=VDD}
 T {standby switch} 1290 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1950 0 0 {name=MPRT l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1920 0 1 {name=l317 lab=VPH}
-C {lab_pin.sym} 1220 1980 0 1 {name=l318 lab=VPM}
-C {lab_pin.sym} 1180 1950 0 0 {name=l319 lab=VPM}
-C {lab_pin.sym} 1220 1950 0 1 {name=l320 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=MPRU l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2070 0 1 {name=l321 lab=VPM}
-C {lab_pin.sym} 1220 2130 0 1 {name=l322 lab=VPC}
-C {lab_pin.sym} 1180 2100 0 0 {name=l323 lab=VPC}
-C {lab_pin.sym} 1220 2100 0 1 {name=l324 lab=VDD}
-T {bitline retention level, two weak PMOS diodes below VDD: 0.59 V at ff and 105 C, a little above the 0.54 V at which the bitlines float there} 1290 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1950 0 0 {name=MPRU l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1920 0 1 {name=l321 lab=VPH}
+C {lab_pin.sym} 1220 1980 0 1 {name=l322 lab=VPC}
+C {lab_pin.sym} 1180 1950 0 0 {name=l323 lab=VPC}
+C {lab_pin.sym} 1220 1950 0 1 {name=l324 lab=VDD}
+T {bitline retention level, one PMOS diode below VDD: 0.42 V over VSSA at fs, 105 C and 1.08 V, twice the cells' hold limit} 1290 1930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNBF l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l301 lab=BDS}
 C {lab_pin.sym} 420 930 0 1 {name=l302 lab=VSS}
