@@ -172,4 +172,6 @@ signoff/pending.
         between the trips, which balances ss only                  I_C at ss at least 2 uA, V_BL by I3              I_C at ss
    I7   At ff, 105 C, 1.32 V each low side carries up to minor     WL_W pull-down MDW doubled to 32 um; REFSET      project row low_sides: 16 columns of zeros at
         1.6 mA and needs about 12 Ohm for 20 mV                    driver and footer unchanged                      ff, 105 C, 1.32 V (low_sides bench)
+   T1   At fs, 105 C all cells lost in standby (0.17 V  serious   VPC one 4 um x 0.5 um PMOS diode below VDD       project row retention, fs, 105 C, both supplies
+        across them)                                               (0.42 V)                                         (retention bench)
    ==== ================================================ ========= ================================================ ================================================

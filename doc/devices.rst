@@ -375,3 +375,25 @@ fails with 0.33 V. These figures hold the cells alone, before the PMOS
 leakage (about 1.4 nA a cell) and the bitline switches. The standby row at
 3 uA therefore needs both a retention level well below VDD on the bitlines
 and VSSA, and the logic and the bias blocks held to about 2 uA together.
+
+The retention level also has a floor. A cell splits its nodes by less than
+half of its supply below its hold limit, which is highest with a fast NMOS
+and a slow PMOS at 105 C, and rises as VSSA falls and as VDD rises, because
+the PMOS body is on VDD. VPC therefore sits one PMOS diode (4 um x 0.5 um)
+below VDD in standby. The table gives the budget at fs and 105 C against the
+hold limit of a lone cell (scratch decks, 1 ms ramp of both bitlines,
+schematic, mean of 200 and 100 mismatch samples) and the retention bench
+(commit 764e583, schematic with the extracted sense columns).
+
+.. table:: Retention budget at fs and 105 C
+
+   ==================================== ============ ============
+   Quantity                             1.08 V       1.32 V
+   ==================================== ============ ============
+   VSSA in standby                      0.296 V      0.314 V
+   Hold limit, mean                     0.203 V      0.233 V
+   Hold limit, sigma                    2.7 mV       2.7 mV
+   Budget, twice the hold limit         0.406 V      0.466 V
+   Retention supply, bitlines over VSSA 0.420 V      0.632 V
+   Cells lost of 272                    0            0
+   ==================================== ============ ============

@@ -951,3 +951,71 @@ checkerboard. V_WL moves 23.0 mV and V_BL 46.0 mV there. The bench stays at
 1e-3, because 5e-4 at every corner would take about 60 more CPU-minutes of
 CI, so the ss rows of the macro have no figure in CI.
 
+1.11 Standby retention
+----------------------
+
+**Every cell lost in standby at fs and 105 C.** With CEN high the bitlines
+hang on VPC and VSSA rises on the footer's diode, each to where its diodes
+carry the array's leakage. VPC was held two PMOS diodes of 0.5 um x 2 um
+below VDD. At fs and 105 C the slow PMOS diodes carry the fast NMOS leakage
+only with VPC near 0.32 V, while VSSA sits at 0.15 V, so each cell kept
+0.17 V at 1.08 V and 0.21 V at 1.32 V. Every cell and every reference cell
+had lost its state within 20 us of entering standby (retention bench, 272 of
+272 cells lost at both supplies, schematic with the extracted sense columns).
+The standby bench did not show it, because it runs at ff alone, where the
+cells keep about 0.47 V, and checks them over 1 us, while the rails take
+about 10 us to fall.
+
+**Hold limit of the cell.** A lone cell4t at fs and 105 C, with its
+wordlines on VSSA and both bitlines ramped down over 1 ms, splits its nodes by
+less than half of its supply below 0.203 V at 1.08 V (VSSA 0.30 V) and
+0.233 V at 1.32 V (VSSA 0.31 V), with a sigma of 2.7 mV over 200 and 100
+mismatch samples (scratch decks, schematic). The limit rises by about 55 mV
+when VSSA falls from 0.3 to 0.1 V and by about 30 mV from 1.08 to 1.32 V,
+because the PMOS body sits at VDD while its source is on the bitline. At
+-40 C the same ramp down to 20 mV left every cell split by more than half of
+its supply. The retention supply is budgeted at twice the hold limit, 0.41 V
+at 1.08 V.
+
+**Width of one diode.** One PMOS diode from the standby switch to VPC gives
+the table below at 105 C (scratch transients of the periphery and the full
+array for 30 us, with the logic nets held by sources, schematic). An earlier
+single diode of 0.5 um x 2 um had been set aside for 0.7 uA more standby
+current at ff (section 1.3).
+
+.. table:: Retention supply against the diode
+
+   ===================== ================== ================== ================
+   VPC standby source    fs, 1.08 V (V)     fs, 1.32 V (V)     ff, 1.32 V (uA)
+   ===================== ================== ================== ================
+   two 0.5 um x 2 um     0.169, cells lost  0.208, cells lost  8.33
+   one 1 um x 0.5 um     0.344                                 8.80
+   one 2 um x 0.5 um     0.385                                 8.90
+   one 4 um x 0.5 um     0.420              0.632              8.99
+   one 8 um x 0.5 um     0.452                                 9.09
+   switch to VDD         0.751              0.972              12.65
+   ===================== ================== ================== ================
+
+The last column is the supply current of that scratch deck, without the
+logic. VSSA follows the cells' leakage, so a VPC at VDD raises VSSA too and
+costs 4.3 uA at ff. The 4 um x 0.5 um diode is the smallest that meets the
+budget at fs and 1.08 V and costs about 0.7 uA at ff over the two diodes. In
+the retention bench it keeps 0.420 V and 0.632 V across the cells at fs and
+105 C, and no cell is lost.
+
+**No start at ss, -40 C and 1.32 V.** The retention bench's operating point,
+with every cell held at its active levels and the logic unpowered behind its
+header, did not converge there within 30 minutes: dynamic and true gmin
+stepping failed on a PMOS of the timer's clear gate and source stepping did
+not finish. More gmin or source steps, skipping the first iteration, and a
+starting guess for VDDL at 0 V or at VDD each ran 15 to 20 minutes without
+an operating point (hand runs of the deck that signoff wrote), and a start
+with uic left the cells' first split unmeasured. That crossing has no
+figure.
+
+**Misreads at tt and 1.08 V.** The macro bench at tt, 27 C and 1.08 V, which
+no row runs, misreads 15 bits: every 1 of both reads before the standby,
+while the read-back after the second wake is right. It does so before and
+after the retention change (single runs on commits 66327d3 and 764e583,
+schematic). Those reads follow the first wake soon after power-up. The cause
+was not traced here.
