@@ -189,6 +189,13 @@ retention-crossings: all
 	signoff sim signoff/moclatch.toml retention --corner tt,ss,ff,sf,fs \
 	    --at temp=-40,105 --at vdd=1.08,1.32 -j $(RETENTION_JOBS) --out $(BUILD)/retention
 
+# Write and read pulses in consecutive cycles at each corner and at both ends
+# of the supply and temperature ranges, for the record
+.PHONY: timer-crossings
+timer-crossings: all
+	signoff sim signoff/moclatch.toml timer --corner tt,ss,ff,sf,fs \
+	    --at temp=-40,105 --at vdd=1.08,1.32 -j $(RETENTION_JOBS) --out $(BUILD)/timer
+
 # Each block's shortest bench at the crossings of the corner ranges, once, for
 # the record in doc/crossings.rst. Nominal runs, no mismatch samples.
 CROSS_CORNERS ?= ff_low sf_hot fs_cold ss_rc_fast ff_rc_slow

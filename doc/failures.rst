@@ -756,14 +756,49 @@ the decks that signoff wrote, schematic with column 15 extracted). Neither
 bench uses it.
 
 **Back-to-back writes at ss.** The write chain (2 + 17 + 1 + 17 delay cells)
-ends 18.46 ns after its clock edge at ss in the column_pattern deck. With
-the chain 0.2 to 0.3 ns slower (18.79 ns, xtrtol=2) the second of two writes
-in a row kept a WR_EN of only 0.6 to 1.3 ns and was lost. The margin is
-therefore inside the integration error at nominal ss, and at 1.0 V or with
-mismatch the second write is likely lost. The 17-cell pulses come from the
-write flip at ss (section 1.7), so the pulses and the 20 ns cycle are in
-conflict at ss; the macro bench, which never writes twice in a row, does not
-see it.
+ended 18.46 ns after its clock edge at ss in the column_pattern deck, and with
+the chain 0.2 to 0.3 ns slower (xtrtol=2) the second of two writes in a row
+kept a WR_EN of only 0.6 to 1.3 ns and was lost.
+
+**Writes lost after a write at 105 C.** At 1.08 V and 105 C the same chain
+took 18.5 ns from the edge at tt, and 21.6 ns at ss in a scratch deck of the
+timer alone, so at the next edge the cells after its last gated taps still
+held the previous write's wave, or the start flop was still cleared. The
+third of three writes in a row got a WR_EN of 0.9 ns and no WL_W pulse at
+tt, and writes were lost at ss, sf and fs too, while ff at 105 C and every
+corner at -40 C or at 1.32 V kept them (timer bench on commit 11e1373, make
+timer-crossings, write_repeat 0 at those four). The
+cause is the delay cell. dlygate4sd3, with 0.5 um devices inside, slows by
+21% from -40 to 105 C at ss and 1.08 V, while dlygate4sd1, with minimum
+length devices, keeps its delay within 2% (chains of 16 cells, scratch
+decks). The write flip that the pulses must cover is slowest at -40 C, so a
+dlygate4sd3 chain sized for it does not fit the cycle when hot. The macro
+bench never writes twice in a row, and the column_pattern bench, which does,
+had run at tt and at ss, -40 C only.
+
+The write chain is now built from dlygate4sd1. The tries, each on the timer
+and column benches (schematic, single runs):
+
+1. 5 + 40 + 1 + 40 cells. The pulses came out at 8.5 ns at ss, longer than
+   intended, and the write with its clear no longer fitted the cycle at ss at
+   either end (write_repeat 0).
+2. 4 + 37 + 1 + 37 cells. Pulses of 7.85 and 7.89 ns at ss, -40 C against
+   7.89 and 7.93 ns before, and three writes in a row at every corner and
+   both ends of the ranges. But dlygate4sd1 is 8% faster than dlygate4sd3 at
+   sf against ss, so WL_W shrank to 5.96 ns at sf, -40 C, and its flip took
+   0.715 of it against 0.654 before (row write_flip). Gating every third tap
+   in place of every fourth lengthened the chain and gained nothing.
+3. 4 + 35 + 1 + 39 cells, kept. WL_RW, whose 0 to 1 flip is the faster one
+   at sf, gave two cells to WL_W. The column bench then writes every case at
+   every corner, with flip ratios of 0.684 at sf and 0.43 to 0.56 at tt, ff,
+   fs and at tt, ss, sf and fs at 105 C and 1.08 V. At ss the 1 to 0 flip
+   completes only as WL_W falls, with WL_W at 7.55 and at 7.91 ns alike
+   (ratio 1.001, pending). Three writes in a row keep their pulses at ss,
+   1.08 V at both ends of temperature even with a 19.5 ns cycle.
+
+What is left of the cycle after a write at ss is now set by the start flop's
+clear, about 0.9 ns from the last tap until the flop is released, and its
+recovery before the next edge, rather than by the drain of the chain.
 
 **Writes of 0 in the column pattern at ss.** In the hand run at ss the first
 pass reads every 0 of column 15 wrong (8 of 16) and the load columns alike,

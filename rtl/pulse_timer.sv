@@ -12,9 +12,10 @@ module pulse_timer #(
     parameter int T2_CELLS = 6,     // reference stop to SAE
     parameter int TS_CELLS = 2,     // SAE high
     parameter int TE_CELLS = 1,     // REFSET held after REF falls
-    parameter int TW_CELLS = 2,     // bitline lowered
-    parameter int TP_CELLS = 17,    // each wordline pulse of a write
+    parameter int TW_CELLS = 4,     // bitline lowered
+    parameter int TP_CELLS = 35,    // WL_RW pulse of a write, 0 to 1 flip
     parameter int TG_CELLS = 1,     // gap between the write pulses
+    parameter int TQ_CELLS = 39,    // WL_W pulse of a write, 1 to 0 flip
     parameter int TH_CELLS = 4      // longest ungated run of the write chain
 ) (
     input  logic gated_clk,
@@ -41,7 +42,7 @@ module pulse_timer #(
     localparam int W1 = TW_CELLS;
     localparam int W2 = W1 + TP_CELLS;
     localparam int W3 = W2 + TG_CELLS;
-    localparam int W4 = W3 + TP_CELLS;
+    localparam int W4 = W3 + TQ_CELLS;
 
     logic [R5:0] read_tap;
     logic [W4:0] write_tap;
@@ -101,27 +102,23 @@ module pulse_timer #(
         end
     end
 
-    // A write ends late in the cycle, so its chain has little time to drain
-    // before the next edge. Every TH_CELLS-th tap between the pulse taps is
-    // gated too.
+    // The write chain is built from dlygate4sd1, whose delay at 1.08 V is the
+    // same at -40 and 105 C. dlygate4sd3 slows by a fifth at 105 C, while the
+    // cell flip that a write pulse must cover is slowest at -40 C, so a chain
+    // of it sized for the cold flip does not fit the cycle when hot. A write
+    // ends late in the cycle, so every TH_CELLS-th tap between the pulse taps
+    // is gated too, and the chain drains within TH_CELLS cells of its clear.
     for (genvar i = 0; i < W4; i++) begin : write_chain
         localparam bit GATED = ((i + 1) % TH_CELLS == 0) || (i + 1 == W1) ||
                                (i + 1 == W2) || (i + 1 == W3) || (i + 1 == W4);
-        localparam bit GAP   = (i >= W2) && (i < W3);
 
         if (GATED) begin : gated
             logic delayed;
 
-            if (GAP) begin : gap
-                sg13g2_dlygate4sd1_1 delay (.X(delayed), .A(write_tap[i]));
-            end else begin : pulse
-                sg13g2_dlygate4sd3_1 delay (.X(delayed), .A(write_tap[i]));
-            end
-            sg13g2_and2_1 hold (.X(write_tap[i + 1]), .A(delayed), .B(write_tap[0]));
-        end else if (GAP) begin : gap
+            sg13g2_dlygate4sd1_1 delay (.X(delayed), .A(write_tap[i]));
+            sg13g2_and2_1        hold  (.X(write_tap[i + 1]), .A(delayed), .B(write_tap[0]));
+        end else begin : plain
             sg13g2_dlygate4sd1_1 delay (.X(write_tap[i + 1]), .A(write_tap[i]));
-        end else begin : pulse
-            sg13g2_dlygate4sd3_1 delay (.X(write_tap[i + 1]), .A(write_tap[i]));
         end
     end
 
