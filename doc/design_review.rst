@@ -12,7 +12,7 @@ second, N1 to N5 from simulation of the first cut, and F1 to F11 and G1 to G5
 from the review of the first cut and of the changed plan, P1 to P3 from
 the layout and the crossing runs, S1 to S3 from the reads at the cold
 corner and S4 from those at the hot slow corner, and H1 to H7 and I1 to I7 from the review of the corner work and of
-the changed sense path and cell. Where the covering run is not built yet, the item stands in
+the changed sense path and cell, and T1 and T2 from runs at 105 C. Where the covering run is not built yet, the item stands in
 signoff/pending.
 
 .. table:: Findings
@@ -172,6 +172,8 @@ signoff/pending.
         between the trips, which balances ss only                  I_C at ss at least 2 uA, V_BL by I3              I_C at ss
    I7   At ff, 105 C, 1.32 V each low side carries up to minor     WL_W pull-down MDW doubled to 32 um; REFSET      project row low_sides: 16 columns of zeros at
         1.6 mA and needs about 12 Ohm for 20 mV                    driver and footer unchanged                      ff, 105 C, 1.32 V (low_sides bench)
-   T1   At fs, 105 C all cells lost in standby (0.17 V  serious   VPC one 4 um x 0.5 um PMOS diode below VDD       project row retention, fs, 105 C, both supplies
+   T1   At fs, 105 C all cells lost in standby (0.17 V   serious   VPC one 4 um x 0.5 um PMOS diode below VDD       project row retention, fs, 105 C, both supplies
         across them)                                               (0.42 V)                                         (retention bench)
+   T2   At 1.08 V, 105 C a write right after a write is  serious   Write chain of dlygate4sd1, whose delay is flat  project row write_repeat (timer bench); make
+        lost at tt, ss, sf and fs                                  over temperature                                 timer-crossings
    ==== ================================================ ========= ================================================ ================================================

@@ -233,33 +233,33 @@ gate sits one replica threshold under V_BL, and the 8 um switch M11 (M12)
 settles it onto the rail. The replica MRP is a quarter of the follower, so
 the follower still carries about 20 uA when the bitline reaches V_BL, and M11
 returns it from the rail. With one eighth, as before, the follower carried
-about 40 uA there and left the bitline 79 mV under V_BL at ss. Each wordline pulse
-of a write is 17 delay cells long, one more than before.
+about 40 uA there and left the bitline 79 mV under V_BL at ss. WL_RW is high
+for 35 and WL_W for 39 kit dlygate4sd1 cells of pulse_timer's write chain.
 
 The table gives the column bench at each corner (``signoff sim
-signoff/moclatch.toml column --corner C``, schematic with the extracted
-sense column). Fall is the time from WR_EN to the lowered bitline within
+signoff/moclatch.toml column --corner C`` on commit 3939be8, schematic with
+the extracted sense column). Fall is the time from WR_EN to the lowered bitline within
 20 mV of V_BL, worst of the four columns, and undershoot is the lowest
 bitline under V_BL.
 
 .. table:: Column bench
 
-   ====== ====== ========== ========= ========= ====== ======= ========== ==========
-   Corner Bit    WL_RW      Flip of 1 Flip of 0 Flip   Fall    Undershoot V_BL
-          errors pulse (ns) (ns)      (ns)      ratio  (ns)    (mV)       droop (mV)
-   ====== ====== ========== ========= ========= ====== ======= ========== ==========
-   tt     0      6.16       1.90      2.19      0.358  1.50    19.0       13.7
-   ss     0      7.82       6.88      7.80      1.007  2.08    17.9       9.9
-   ff     0      5.51       1.13      1.34      0.246  1.21    15.5       17.6
-   sf     0      6.74       3.40      4.11      0.618  1.74    17.3       13.8
-   fs     0      8.20       2.65      2.85      0.350  2.05    13.4       12.9
-   ====== ====== ========== ========= ========= ====== ======= ========== ==========
+   ====== ====== ========== ========== ========= ========= ====== ======= ========== ==========
+   Corner Bit    WL_RW      WL_W       Flip of 1 Flip of 0 Flip   Fall    Undershoot V_BL
+          errors pulse (ns) pulse (ns) (ns)      (ns)      ratio  (ns)    (mV)       droop (mV)
+   ====== ====== ========== ========== ========= ========= ====== ======= ========== ==========
+   tt     0      4.51       4.89       2.20      2.33      0.489  2.53    9.0        11.3
+   ss     0      7.30       7.91       7.13      7.92      1.001  3.37    9.7        7.4
+   ff     0      3.26       3.49       1.35      1.49      0.426  2.09    7.2        14.1
+   sf     0      5.83       6.25       3.73      4.27      0.684  2.72    8.4        11.6
+   fs     0      5.74       6.22       3.22      3.04      0.561  3.63    6.8        11.1
+   ====== ====== ========== ========== ========= ========= ====== ======= ========== ==========
 
 The unselected cells of row 14 and the reference cells hold at every corner.
 At ss the write meets its bit errors with no margin: the 0 over 1 completes
-after its pulse (flip ratio 1.01, the written node at 0.47 V against the
-0.54 V threshold when the bench reads it), and the bitline takes 2.1 ns, not
-1 ns, to come within 20 mV of V_BL. A 50 pF V_WL capacitor in place of
+as its WL_W pulse ends (flip ratio 1.001, the written node at 0.37 V against
+the 0.54 V threshold when the bench reads it), and the bitline takes 3.4 ns,
+not 1 ns, to come within 20 mV of V_BL. A 50 pF V_WL capacitor in place of
 25 pF brought the ratio to 0.99 (V_WL sagged 11 mV under WL_W with 25 pF),
 but it slowed the wake of V_WL at ss from 101 to 313 ns (wake bench), so
 it is not landed. The flip is slow because the written node

@@ -525,7 +525,7 @@ bare ota with capacitors typed into the deck, which no longer matched the
 generators after the rail work (130 um against 112 um on V_WL, no wake
 capacitor behind the share switch, no compensated divider and the wrong bias
 on V_BL). Both benches now open the loop inside the real generator, in copies
-of its netlist with the ota input brought out (build/netlist/*_open.spice,
+of its netlist with the ota input brought out (``build/netlist/*_open.spice``,
 made by the Makefile). On the copied load the V_WL loop gave 57 degrees at tt.
 
 **No operating point at ss.** KLU found no operating point of vbl_loop at ss,
@@ -795,6 +795,12 @@ and column benches (schematic, single runs):
    completes only as WL_W falls, with WL_W at 7.55 and at 7.91 ns alike
    (ratio 1.001, pending). Three writes in a row keep their pulses at ss,
    1.08 V at both ends of temperature even with a 19.5 ns cycle.
+
+On the kept chain the timer bench gives write_repeat 0.9989 to 0.9999 at all
+20 crossings of the five corners, -40 and 105 C and 1.08 and 1.32 V (make
+timer-crossings on commit 3939be8), and the macro bench writes and reads its
+pattern without error at tt and at ff, 1.08 V (single runs on the same
+commit, schematic).
 
 What is left of the cycle after a write at ss is now set by the start flop's
 clear, about 0.9 ns from the last tap until the flop is released, and its

@@ -67,7 +67,8 @@ latest whole run lands in `build/signoff/moclatch/spec/table.md`.
 | model_access, logic and flow rows | | not built yet | | | open |
 | read_typical (project row) | 0 read errors | 0, 5.51 ns | tt | CI 1b606d5 | met |
 | write_typical (project row) | 0 bit errors | 0 | tt | CI 1b606d5 | met |
-| write_flip (project row) | flip within 0.7 of its pulse | 1.010 (0.27 to 0.62 elsewhere) | ss | CI 1b606d5 | open, see section 2.6 |
+| write_flip (project row) | flip within 0.7 of its pulse | 1.0013 (0.43 to 0.68 elsewhere) | ss | column bench, single runs on 3939be8 | open, see section 2.6 |
+| write_repeat (project row) | each write's pulses at least 0.95 of the first's, writes in consecutive cycles | 0.9989, every write kept at every corner and end of the supply and temperature ranges | ss, -40 C, 1.08 V | make timer-crossings, 3939be8 | met, see section 2.6 |
 | sense_offset (project row) | sigma at most 8.3 mV | 34.1 mV (28.8 mV at ff) | ss, 20 samples | CI 1b606d5 | open, see section 2.7 |
 | eq_kick (project row) | at most 10% of the smaller signal | 93.6% (18.8 to 49.7% elsewhere) | ss, -40 C | CI 1b606d5 | open, see section 2.7 |
 | low_sides (project row) | at most 20 mV | 16.8 mV (REFSET; WL_W 16.0, VSSA 9.7 mV) | ff, 105 C, 1.32 V | CI 1b606d5 | met |
@@ -80,6 +81,8 @@ corner and temperature end on the extracted column for the first time, and
 only ss at 105 C is over the 8 ns of read_access. The macro writes and reads
 its pattern without error at tt, ff and ff at 1.08 V, but loses writes at sf
 and fs and stops during power-up at ss. The wake now holds at tt, ss and sf.
+A write that follows a write keeps its wordline pulses at every corner and
+both ends of the supply and temperature ranges (section 2.6).
 No cell is lost in standby at any corner or end of the supply and
 temperature ranges, now that VPC sits one PMOS diode below VDD there (section
 2.2). The stability row holds at every corner, while its 4-sigma stretch row is
@@ -319,18 +322,18 @@ standby figure, which comes from a single run on commit 764e583.
 | Read errors at tt | 0 | read bench, extracted column |
 | Access time at tt | 5.51 ns | read bench, extracted column |
 | Smaller sense signal at tt | 70.0 mV (a 0; 113 mV for a 1) | read bench, extracted column |
-| Write errors at tt, flip ratio | 0, 0.37 | column bench, extracted column |
+| Write errors at tt, flip ratio | 0, 0.49 | column bench, extracted column, single run on 3939be8 |
 | Standby at ff, 105 C, 1.32 V | 12.74 uA | standby bench, 16 extracted columns, single run on 764e583 |
 
 The extracted wiring adds about 24 fF to CSO, 31 fF to CSOB and 65 fF to each
 bitline against the schematic's 12 fF estimate. With the first write pulses of
 10 delay cells the lone 1 among zeros of the column bench did not flip on the
-extracted column. The write pulses are now 16 cells long, and the extracted
-column writes without error at tt. The configuration of the sense column alone
-passes DRC, LVS and extraction and catches its planted layout fault, but its
-own read row fails (2, 4 and 1 read errors at tt, ss and ff), because its deck
-drives the bias rails, V_WL and the read timing from fixed sources; that row
-is pending.
+extracted column. The write pulses are now longer (section 2.6), and the
+extracted column writes without error at every corner. The configuration of
+the sense column alone passes DRC, LVS and extraction and catches its planted
+layout fault, but its own read row fails (2, 4 and 1 read errors at tt, ss
+and ff), because its deck drives the bias rails, V_WL and the read timing
+from fixed sources; that row is pending.
 
 ### 2.5 Wake and rail loops
 
@@ -429,12 +432,37 @@ of 0.2543 at ss, just over its 0.25.
 The write driver's follower now runs at about 2.5 uA with a kick on its gate
 at the write edge, and its rail switches are 4 um, so that the writes disturb
 V_BL less (section 2.5). Its lowered bitline comes within 20 mV of V_BL in
-3.37 ns at ss and -40 C (budget 1 ns; 2.08 ns with the former follower). The
-column bench writes every case without error at every corner, but the flip
-at ss takes 1.010 of its 17-cell pulse against 0.7, because the written node
-is discharged by a cell NMOS whose gate sits at V_WL, which read stability
-fixes (doc/failures.rst). These figures come from the CI run of commit
-1b606d5.
+3.37 ns at ss and -40 C (budget 1 ns; 2.08 ns with the former follower; CI
+run of commit 1b606d5). The column bench writes every case without error at
+every corner, but the 1 to 0 flip at ss takes 1.0013 of its WL_W pulse
+against 0.7 (0.43 to 0.68 elsewhere), because the written node is discharged
+by a cell NMOS whose gate sits at V_WL, which read stability fixes
+(doc/failures.rst; column bench, single runs on commit 3939be8, schematic
+with the extracted sense column).
+
+A write is timed by a chain of 4 + 35 + 1 + 39 kit dlygate4sd1 cells in
+pulse_timer: the bitline is lowered, WL_RW is high for 35 cells, and after a
+gap of one cell WL_W for 39. dlygate4sd1, with minimum-length devices, keeps
+its delay at 1.08 V within 2% from -40 to 105 C, so the pulses that cover
+the cold flip still leave the chain time to drain in a 20 ns cycle when hot.
+The timer bench sends write, write, write, read, read, write at 50 MHz, each
+output driving a kit buffer, and compares each pulse with the first write's
+or read's (row write_repeat). The table gives it at 1.08 V (`make
+timer-crossings` on commit 3939be8, schematic); at 1.32 V every pulse is
+shorter and write_repeat is 0.9993 or more.
+
+| Corner | Temp (C) | WR_EN (ns) | RW_EN (ns) | W_EN (ns) | write_repeat | read_repeat |
+|---|---|---|---|---|---|---|
+| tt | -40 | 13.33 | 5.82 | 6.51 | 0.9990 | 0.9975 |
+| tt | 105 | 13.22 | 5.77 | 6.46 | 0.9998 | 0.9983 |
+| ss | -40 | 16.87 | 7.36 | 8.25 | 0.9989 | 0.9956 |
+| ss | 105 | 16.77 | 7.32 | 8.20 | 0.9994 | 0.9976 |
+| ff | -40 | 10.46 | 4.56 | 5.11 | 0.9996 | 0.9985 |
+| ff | 105 | 10.53 | 4.59 | 5.15 | 0.9998 | 0.9997 |
+| sf | -40 | 13.53 | 5.90 | 6.61 | 0.9992 | 0.9973 |
+| sf | 105 | 13.35 | 5.83 | 6.52 | 0.9999 | 0.9982 |
+| fs | -40 | 13.16 | 5.74 | 6.44 | 0.9992 | 0.9957 |
+| fs | 105 | 13.21 | 5.76 | 6.46 | 0.9996 | 0.9989 |
 
 ### 2.7 Sense budget
 
@@ -507,7 +535,7 @@ The column_pattern bench writes the checkerboard into all 16 words of column
 15, reads them back, writes the inverse and reads it back, at 50 MHz without
 a pause after power-up and one wake. Every cell of the array, every reference
 cell, write driver, CSA and VSA, the shared blocks, the wordline drivers and
-pulse_timer are transistors (4,127 MOS with the logic), and the registers run
+pulse_timer are transistors (4,517 MOS with the logic), and the registers run
 in d_cosim. At ss it spends about 700 time points on each 20 ns access at
 0.136 s a point, so a full run takes about 106 CPU-minutes (projected from
 hand runs stopped at 1.55 of its 2.16 us at tt and ss), over the 30 of one
@@ -537,6 +565,10 @@ The retention bench at every corner and both ends of the supply and
 temperature ranges (section 2.2) is a record run:
 
     make retention-crossings RETENTION_JOBS=8
+
+The timer bench at the same crossings (section 2.6) is a record run:
+
+    make timer-crossings RETENTION_JOBS=8
 
 The wake case of the switched logic supply (section 2.3), and the same case
 with the planted test bug whose clamps never close, are record runs at tt:
