@@ -12,7 +12,8 @@ second, N1 to N5 from simulation of the first cut, and F1 to F11 and G1 to G5
 from the review of the first cut and of the changed plan, P1 to P3 from
 the layout and the crossing runs, S1 to S3 from the reads at the cold
 corner and S4 from those at the hot slow corner, and H1 to H7 and I1 to I7 from the review of the corner work and of
-the changed sense path and cell, and T1 and T2 from runs at 105 C. Where the covering run is not built yet, the item stands in
+the changed sense path and cell, T1 and T2 from runs at 105 C, and D1 from
+the documents. Where the covering run is not built yet, the item stands in
 signoff/pending.
 
 .. table:: Findings
@@ -176,4 +177,6 @@ signoff/pending.
         across them)                                               (0.42 V)                                         (retention bench)
    T2   At 1.08 V, 105 C a write right after a write is  serious   Write chain of dlygate4sd1, whose delay is flat  project row write_repeat (timer bench); make
         lost at tt, ss, sf and fs                                  over temperature                                 timer-crossings
+   D1   Wake figures given as if for any wake; a wake    minor     README and pending: the figures hold for a       wake bench; wake row pending
+        soon after power-up misses at every corner                 wake from a long standby
    ==== ================================================ ========= ================================================ ================================================

@@ -61,7 +61,7 @@ latest whole run lands in `build/signoff/moclatch/spec/table.md`.
 | vrd_phase_margin (project row) | at least 60 deg | 75.6 deg | ss | CI 1b606d5 | met |
 | vbp_phase_margin (project row) | at least 60 deg | 91.9 deg | tt | CI 1b606d5 | met |
 | bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | CI 1b606d5 | met |
-| wake | at most 20 ns | 29.8 ns (7.2 at tt, 15.3 at ss, 13.6 at sf, 21.4 at ff) | fs | CI 1b606d5 | open, see section 2.5 |
+| wake | at most 20 ns | 29.8 ns (7.2 at tt, 15.3 at ss, 13.6 at sf, 21.4 at ff) from a long standby; a wake soon after power-up misses at every corner | fs | CI 1b606d5 | open, see section 2.5 |
 | por_release | 0.6 to 1.0 V | 0.709 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | CI 1b606d5 | met |
 | por_preset | 0 errors | 0 | every corner, both ramps | CI 1b606d5 | met |
 | model_access, logic and flow rows | | not built yet | | | open |
@@ -80,7 +80,9 @@ In the CI run of commit 1b606d5 the read bench reads every value at every
 corner and temperature end on the extracted column for the first time, and
 only ss at 105 C is over the 8 ns of read_access. The macro writes and reads
 its pattern without error at tt, ff and ff at 1.08 V, but loses writes at sf
-and fs and stops during power-up at ss. The wake now holds at tt, ss and sf.
+and fs and stops during power-up at ss. From a long standby the wake holds at
+tt, ss and sf; a wake soon after power-up misses its row at every corner
+(section 2.5).
 A write that follows a write keeps its wordline pulses at every corner and
 both ends of the supply and temperature ranges (section 2.6).
 No cell is lost in standby at any corner or end of the supply and
@@ -367,6 +369,10 @@ V_BL settles last. Before this change the row gave 54.6, 101, 34.9, 70.9 and
 VBP, VPC and VBI take 19 to 146 ns; they are outside the row, which times
 V_WL and V_BL only, and no run shows what they cost the first read after a
 wake.
+
+The figures of the table and of the wake row are for a wake from a long
+standby. A wake soon after power-up misses the row at every corner, because
+MID in vwl_gen has not reached its standby level and V_WL lands low.
 
 Each loop is opened at its amplifier input inside the real block, with its
 real loads. The phase margins below, in degrees, come from single runs of
