@@ -114,12 +114,12 @@ $(BUILD)/bench/column_pattern.inc: benches/column_pattern.tcl benches/pattern_so
 	$(TCLSH) $< $@
 
 # Sixteen columns of zeros for the low sides of a full row
-$(BUILD)/bench/low_sides.inc: benches/low_sides.tcl
+$(BUILD)/bench/low_sides.inc: benches/low_sides.tcl benches/deck_file.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@
 
 # Checkerboard in every cell of the retention bench
-$(BUILD)/bench/retention.inc: benches/retention.tcl
+$(BUILD)/bench/retention.inc: benches/retention.tcl benches/deck_file.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) $< $@
 

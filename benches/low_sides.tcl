@@ -3,6 +3,8 @@
 # low_sides.tcl  types out the sixteen columns of the low-side bench
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] deck_file.tcl]
+
 if {[llength $argv] != 1} {
     puts stderr "usage: low_sides.tcl OUTPUT.inc"
     exit 2
@@ -36,11 +38,4 @@ foreach column $columns {
     lappend lines ".ic v(x$column.xvsa.qi)=\{vdd\} v(x$column.xvsa.qib)=0"
 }
 
-if {[catch {
-    set channel [open $output w]
-    puts $channel [join $lines \n]
-    close $channel
-} message]} {
-    puts stderr "low_sides.tcl: $message"
-    exit 1
-}
+write_deck low_sides.tcl $output $lines

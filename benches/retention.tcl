@@ -3,6 +3,8 @@
 # retention.tcl  types out the cell states of the retention bench
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] deck_file.tcl]
+
 if {[llength $argv] != 1} {
     puts stderr "usage: retention.tcl OUTPUT.inc"
     exit 2
@@ -27,11 +29,4 @@ for {set column 0} {$column < 16} {incr column} {
     lappend lines ".ic v($prefix.xref_dnb)=\{vhigh\} v($prefix.xref_dn)=0"
 }
 
-if {[catch {
-    set channel [open $output w]
-    puts $channel [join $lines \n]
-    close $channel
-} message]} {
-    puts stderr "retention.tcl: $message"
-    exit 1
-}
+write_deck retention.tcl $output $lines

@@ -620,7 +620,7 @@ Tcl with tcltest, make and patch from Debian's packages.
 | scripts/ | Tcl: synthesis, netlist typing, stability measurement, device table, layout rule measure |
 | layout/ | Magic Tcl script of the drawn sense column and its picture script |
 | records/ | Configuration of the record runs at the crossings |
-| benches/ | ngspice decks of every bench, and the Tcl scripts that type out the pattern stimulus and the columns of the low-side bench |
+| benches/ | ngspice decks of every bench, and the Tcl scripts that type out the pattern stimulus, the columns of the low-side bench and the cell states of the retention bench |
 | signoff/ | Sign-off configuration, the copied limits and the pending list |
 | tests/ | tcltest suites, their cases and the planted faults |
 | doc/ | Device table, review table, design failures, crossings and the layout picture |
