@@ -21,13 +21,15 @@ xpor  rset vssa refset rst_n vdd 0 por
 * ------------------------------------------------------------------------------
 * Timing: one read of the kit-cell pulse timer
 * ------------------------------------------------------------------------------
-* The timer and its buffers are powered from vddl, which rises in the first
-* 2 ns, so the operating point is solved with the kit flops unpowered. The
-* first clock edge comes at 15 ns, after the wave of the start flops'
-* power-up glitch has left the delay chain at ff and 105 C.
+* The timer and its buffers are powered from vddl, which is at VDD from the
+* operating point on, with RST_N low until 6 ns, so the start flops and every
+* tap start at 0. With vddl rising from 0 every cell of the 79-cell write
+* chain sat near mid-supply at once, and ngspice stopped with timestep too
+* small at 105 C (2 ns rise) or at ff and 1.32 V (5 ns rise). The first
+* clock edge comes at 15 ns.
 
 .param tstart=15n
-vddl vddl 0 pwl(0 0 2n {vdd})
+vddl vddl 0 {vdd}
 
 vclk clk_src 0 pwl(0 0 {tstart} 0 {tstart+0.1n} {vdd} {tstart+10n} {vdd} {tstart+10.1n} 0)
 rclk clk_src clk 100
@@ -35,7 +37,7 @@ vreq req_src 0 {vdd}
 rreq req_src req 100
 vwen wen_src 0 {vdd}
 rwen wen_src wen 100
-vrst rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
+vrst rst_src 0 pwl(0 0 6n 0 6.1n {vdd})
 rrst rst_src rst 100
 xtimer vddl 0 clk rst req wen read_pulse equalize_pulse row_pulse reference_pulse
 + word_pulse sense_pulse stop_pulse write_pulse pulse_timer
