@@ -21,15 +21,16 @@ xpor  rset vssa refset rst_n vdd 0 por
 * ------------------------------------------------------------------------------
 * Timing: one read of the kit-cell pulse timer
 * ------------------------------------------------------------------------------
-* The timer and its buffers are powered from vddl, which is at VDD from the
-* operating point on, with RST_N low until 6 ns, so the start flops and every
-* tap start at 0. With vddl rising from 0 every cell of the 79-cell write
-* chain sat near mid-supply at once, and ngspice stopped with timestep too
-* small at 105 C (2 ns rise) or at ff and 1.32 V (5 ns rise). The first
-* clock edge comes at 15 ns.
+* The timer and its buffers are powered from vddl, so the operating point is
+* solved with the kit flops unpowered. vddl then rises in 0.2 ns, so the
+* cells settle at full supply. With a rise of 2 or 5 ns every cell of the
+* 79-cell write chain sat near mid-supply at once, and ngspice stopped with
+* timestep too small at 105 C or at ff and 1.32 V; with vddl at VDD in the
+* operating point, half of the mismatch samples at ss found none. RST_N is
+* low until 6 ns. The first clock edge comes at 15 ns.
 
 .param tstart=15n
-vddl vddl 0 {vdd}
+vddl vddl 0 pwl(0 0 0.2n {vdd})
 
 vclk clk_src 0 pwl(0 0 {tstart} 0 {tstart+0.1n} {vdd} {tstart+10n} {vdd} {tstart+10.1n} 0)
 rclk clk_src clk 100
