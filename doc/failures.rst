@@ -806,6 +806,27 @@ What is left of the cycle after a write at ss is now set by the start flop's
 clear, about 0.9 ns from the last tap until the flop is released, and its
 recovery before the next edge, rather than by the drain of the chain.
 
+**Power-up of the longer write chain.** The 79-cell chain stopped two benches
+with timestep too small where the logic supply comes up with every cell at
+0. In the read bench vddl rose from 0 in 2 ns, and at tt and sf, 105 C every
+cell sat near mid-supply at once at 1.1 ns (CI run of e674a0b); a 5 ns rise
+passed those decks but stopped the low-side bench at ff, 105 C and 1.32 V
+at 1.8 ns. Holding vddl at VDD in the operating point (commit 566a1e5) ran
+every nominal read, but the operating point of 52 of the 100 mismatch
+samples at ss, -40 C failed (CI run of 566a1e5). The read and low-side
+benches now solve the operating point with the logic unpowered and raise
+vddl in 0.2 ns, so the cells settle at full supply (commit 2deaacb); the
+column bench keeps its 2 ns rise, which its five runs pass. The same decks
+with the 37-cell chain of 11e1373 ran through (hand runs).
+
+In the macro bench at sf the run stops at 294 ns of its power-up, where VDDL
+has leaked up to 0.45 V through the open logic switch and the timer's cells
+sit near mid-supply; itl4 of 30 and of 100 did not move it, while the deck
+with the 37-cell chain ran past it (hand runs to 450 ns). That corner has no
+pattern figure (pending). The extra 390 MOS also make every read run about
+23% slower (128 CPU-s against 104 at ss, -40 C, sample 1, hand A/B runs of
+the deck of e674a0b).
+
 **Writes of 0 in the column pattern at ss.** In the hand run at ss the first
 pass reads every 0 of column 15 wrong (8 of 16) and the load columns alike,
 while tt reads all 16 words. In row 14 BLB is lowered to 0.70 V and WL_W is

@@ -37,50 +37,50 @@ The table gives each row of the specification with its worst figure over
 the corners and samples that the row names. The sense column (cells,
 reference cell, csa and vsa) is simulated from its extracted layout in every
 bench; every other block is its schematic, and no figure comes from the
-model. Figures marked CI 1b606d5 come from the whole CI run of that commit,
-which took 47 minutes on 8 cores and 340 CPU-minutes; the commits after it
-change only documents and the reasons in signoff/pending. The table of the
+model. Figures marked CI 2deaacb come from the whole CI run of that commit,
+which took 70 minutes on 8 cores and 522 CPU-minutes; the commit after it
+changes only documents and the reasons in signoff/pending. The table of the
 latest whole run lands in `build/signoff/moclatch/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| read_access, WL_RW to latch output | at most 8 ns | 8.69 ns; every value reads at every corner and end, 5.19 to 7.52 ns elsewhere | ss, 105 C, 1.08 V | CI 1b606d5 | open, see section 2.7 |
-| pattern, checkerboard and inverse | 0 bit errors | no figure at ss, where the run stops with timestep too small at 322 ns of power-up (48 in a hand run at reltol 5e-4); 9 at sf, 15 at fs, 0 at tt and ff | ss | CI 1b606d5 | open |
+| read_access, WL_RW to latch output | at most 8 ns | 8.70 ns; every value reads at every corner and end, 5.19 to 7.51 ns elsewhere | ss, 105 C, 1.08 V | CI 2deaacb | open, see section 2.7 |
+| pattern, checkerboard and inverse | 0 bit errors | 34 at ss, where the write of the inverse is lost; no figure at sf, where the run stops with timestep too small at 294 ns of power-up; 0 at tt, ff and fs | ss | CI 2deaacb | open |
 | pattern_column | 0 bit errors | bench built, a run takes about 106 CPU-minutes, so out of CI | | hand runs, section 2.8 | open |
-| stability, mean - 3 sigma of 200 samples | at least 20 mV | 24.56 mV | ss, 1.08 V | CI 1b606d5 | met |
-| stability_4sigma (stretch) | at most 0.25 | 0.2543 | ss, 1.08 V | CI 1b606d5 | missed (stretch) |
-| sense_errors, 100 samples | 0 read errors | 83 of 100 samples misread, up to 3 values | ss, -40 C, 1.08 V | CI 1b606d5 | open |
-| standby, CEN high, CLK at 50 MHz | at most 3 uA | 12.74 uA | ff, 105 C, 1.32 V | single run, 764e583 | open, see section 2.2 |
+| stability, mean - 3 sigma of 200 samples | at least 20 mV | 24.56 mV | ss, 1.08 V | CI 2deaacb | met |
+| stability_4sigma (stretch) | at most 0.25 | 0.2543 | ss, 1.08 V | CI 2deaacb | missed (stretch) |
+| sense_errors, 100 samples | 0 read errors | 84 of 100 samples misread, up to 4 values | ss, -40 C, 1.08 V | CI 2deaacb | open |
+| standby, CEN high, CLK at 50 MHz | at most 3 uA | 12.74 uA | ff, 105 C, 1.32 V | CI 2deaacb | open, see section 2.2 |
 | retention (project row), cells lost in standby | 0 | 0 of 272, with 420 mV across the cells (0 at every corner and end of the ranges but ss, -40 C, 1.32 V, which has no figure) | fs, 105 C, 1.08 V | make retention-crossings, 764e583 | met |
-| power | at most 1.5 mW | no model yet; the macro bench at tt draws 41.2 pC a read, 21.7 pC a write and 0.544 mA idle, 1.89 mW alternating before the logic | tt | CI 1b606d5 (transistors) | open |
-| pattern_typical | 0 bit errors | 0 | tt | CI 1b606d5 | met |
-| pattern_low | 0 bit errors | 0 | ff, 1.08 V | CI 1b606d5 | met |
-| pattern_1v0 (stretch) | 0 bit errors | 56 (15 at tt) | ss, 1.0 V | CI 1b606d5 | missed (stretch) |
-| vwl_phase_margin | at least 60 deg | 63.4 deg | ff | CI 1b606d5 | met |
-| vbl_phase_margin | at least 60 deg | 80.8 deg | ff | CI 1b606d5 | met |
-| vrd_phase_margin (project row) | at least 60 deg | 75.6 deg | ss | CI 1b606d5 | met |
-| vbp_phase_margin (project row) | at least 60 deg | 91.9 deg | tt | CI 1b606d5 | met |
-| bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | CI 1b606d5 | met |
-| wake | at most 20 ns | 29.8 ns (7.2 at tt, 15.3 at ss, 13.6 at sf, 21.4 at ff) from a long standby; a wake soon after power-up misses at every corner | fs | CI 1b606d5 | open, see section 2.5 |
-| por_release | 0.6 to 1.0 V | 0.709 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | CI 1b606d5 | met |
-| por_preset | 0 errors | 0 | every corner, both ramps | CI 1b606d5 | met |
+| power | at most 1.5 mW | no model yet; the macro bench at tt draws 41.5 pC a read, 21.7 pC a write and 0.542 mA idle, 1.90 mW alternating before the logic | tt | CI 2deaacb (transistors) | open |
+| pattern_typical | 0 bit errors | 0 | tt | CI 2deaacb | met |
+| pattern_low | 0 bit errors | 0 | ff, 1.08 V | CI 2deaacb | met |
+| pattern_1v0 (stretch) | 0 bit errors | 57 (15 at tt) | ss, 1.0 V | CI 2deaacb | missed (stretch) |
+| vwl_phase_margin | at least 60 deg | 63.4 deg | ff | CI 2deaacb | met |
+| vbl_phase_margin | at least 60 deg | 80.8 deg | ff | CI 2deaacb | met |
+| vrd_phase_margin (project row) | at least 60 deg | 75.6 deg | ss | CI 2deaacb | met |
+| vbp_phase_margin (project row) | at least 60 deg | 91.9 deg | tt | CI 2deaacb | met |
+| bias_start (project row) | at most 200 ns | 0 ns, started within the ramp | every corner, 1 us and 1 ms ramps | CI 2deaacb | met |
+| wake | at most 20 ns | 29.8 ns (7.2 at tt, 15.3 at ss, 13.6 at sf, 21.4 at ff) from a long standby; a wake soon after power-up misses at every corner | fs | CI 2deaacb | open, see section 2.5 |
+| por_release | 0.6 to 1.0 V | 0.709 to 0.903 V | fs 1 ms ramp, ss 1 us ramp | CI 2deaacb | met |
+| por_preset | 0 errors | 0 | every corner, both ramps | CI 2deaacb | met |
 | model_access, logic and flow rows | | not built yet | | | open |
-| read_typical (project row) | 0 read errors | 0, 5.51 ns | tt | CI 1b606d5 | met |
-| write_typical (project row) | 0 bit errors | 0 | tt | CI 1b606d5 | met |
-| write_flip (project row) | flip within 0.7 of its pulse | 1.0013 (0.43 to 0.68 elsewhere) | ss | column bench, single runs on 3939be8 | open, see section 2.6 |
-| write_repeat (project row) | each write's pulses at least 0.95 of the first's, writes in consecutive cycles | 0.9989, every write kept at every corner and end of the supply and temperature ranges | ss, -40 C, 1.08 V | make timer-crossings, 3939be8 | met, see section 2.6 |
-| sense_offset (project row) | sigma at most 8.3 mV | 34.1 mV (28.8 mV at ff) | ss, 20 samples | CI 1b606d5 | open, see section 2.7 |
-| eq_kick (project row) | at most 10% of the smaller signal | 93.6% (18.8 to 49.7% elsewhere) | ss, -40 C | CI 1b606d5 | open, see section 2.7 |
-| low_sides (project row) | at most 20 mV | 16.8 mV (REFSET; WL_W 16.0, VSSA 9.7 mV) | ff, 105 C, 1.32 V | CI 1b606d5 | met |
-| vwl_droop (project row) | at most 20 mV | no figure at ss (power-up stop); 49.3 mV at fs, 23.3 at sf, 20.5 at tt, 19.2 at ff | fs | CI 1b606d5 | open |
-| vbl_rise (project row) | at most 30 mV | no figure at ss; 53.2 to 66.5 mV elsewhere | ff | CI 1b606d5 | open |
+| read_typical (project row) | 0 read errors | 0, 5.51 ns | tt | CI 2deaacb | met |
+| write_typical (project row) | 0 bit errors | 0 | tt | CI 2deaacb | met |
+| write_flip (project row) | flip within 0.7 of its pulse | 1.0013 (0.43 to 0.68 elsewhere) | ss | CI 2deaacb | open, see section 2.6 |
+| write_repeat (project row) | each write's pulses at least 0.95 of the first's, writes in consecutive cycles | 0.9994 at tt and ss, 105 C; 0.9989 at the worst of all corners and ends of the supply and temperature ranges (ss, -40 C, make timer-crossings on 3939be8) | ss, 105 C, 1.08 V | CI 2deaacb | met, see section 2.6 |
+| sense_offset (project row) | sigma at most 8.3 mV | 26.5 mV (24.5 mV at ff) | ss, 20 samples | CI 2deaacb | open, see section 2.7 |
+| eq_kick (project row) | at most 10% of the smaller signal | 92.3% (18.7 to 49.8% elsewhere) | ss, -40 C | CI 2deaacb | open, see section 2.7 |
+| low_sides (project row) | at most 20 mV | 16.8 mV (REFSET; WL_W 16.6, VSSA 10.1 mV) | ff, 105 C, 1.32 V | CI 2deaacb | met |
+| vwl_droop (project row) | at most 20 mV | no figure at sf (power-up stop); 45.2 mV at fs, 26.2 at ss, 19.0 at ff, 18.2 at tt | fs | CI 2deaacb | open |
+| vbl_rise (project row) | at most 30 mV | no figure at sf; 43.0 to 52.1 mV elsewhere | tt | CI 2deaacb | open |
 | vwl_droop_column, vbl_rise_column (project rows) | 20 and 30 mV | out of CI with the column_pattern bench | | | open |
 
-In the CI run of commit 1b606d5 the read bench reads every value at every
-corner and temperature end on the extracted column for the first time, and
-only ss at 105 C is over the 8 ns of read_access. The macro writes and reads
-its pattern without error at tt, ff and ff at 1.08 V, but loses writes at sf
-and fs and stops during power-up at ss. From a long standby the wake holds at
+In the CI run of commit 2deaacb the read bench reads every value at every
+corner and temperature end on the extracted column, and only ss at 105 C is
+over the 8 ns of read_access. The macro writes and reads its pattern without
+error at tt, ff, fs and ff at 1.08 V, loses the write of the inverse at ss,
+and stops during power-up at sf. From a long standby the wake holds at
 tt, ss and sf; a wake soon after power-up misses its row at every corner
 (section 2.5).
 A write that follows a write keeps its wordline pulses at every corner and
@@ -311,21 +311,21 @@ GDS=build/layout/sense_column.gds`, the project's own measure of LU.b and of
 the wide-metal spacing. signoff/moclatch.toml holds the sense column's layout
 key, so every bench of the macro simulates the extracted column (capacitance
 only) with every other block as its schematic; the simulated figures below
-come from the CI run of commit 1b606d5 at tt, 1.2 V and 27 C, except the
-standby figure, which comes from a single run on commit 764e583.
+come from the CI run of commit 2deaacb at tt, 1.2 V and 27 C, and the
+standby figure from the same run at ff, 105 C and 1.32 V.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (sense_column.area_um2) | 26417 um2 with the buffered VSA (24937 um2 before it) | signoff run in the CI run of 1b606d5, layout |
+| Area (sense_column.area_um2) | 26417 um2 with the buffered VSA (24937 um2 before it) | signoff run in the CI run of 2deaacb, layout |
 | DRC, kit deck | 0 errors | signoff run |
 | LVS | match | signoff run |
 | LU.b, largest distance from N+ to a tie | 14.83 um, 0 violations | make layout-rules |
 | Wide-metal spacing | 0 violations (smallest space beside a wide Metal1 line 0.85 um) | make layout-rules |
 | Read errors at tt | 0 | read bench, extracted column |
 | Access time at tt | 5.51 ns | read bench, extracted column |
-| Smaller sense signal at tt | 70.0 mV (a 0; 113 mV for a 1) | read bench, extracted column |
-| Write errors at tt, flip ratio | 0, 0.49 | column bench, extracted column, single run on 3939be8 |
-| Standby at ff, 105 C, 1.32 V | 12.74 uA | standby bench, 16 extracted columns, single run on 764e583 |
+| Smaller sense signal at tt | 70.1 mV (a 0; 113 mV for a 1) | read bench, extracted column |
+| Write errors at tt, flip ratio | 0, 0.49 | column bench, extracted column |
+| Standby at ff, 105 C, 1.32 V | 12.74 uA | standby bench, 16 extracted columns |
 
 The extracted wiring adds about 24 fF to CSO, 31 fF to CSOB and 65 fF to each
 bitline against the schematic's 12 fF estimate. With the first write pulses of
@@ -479,7 +479,7 @@ ends: the signal of each value at SAE, the kick of CSO - CSOB when EQ falls
 (as a share of the smaller signal), the sense path's own offset sigma, the
 smaller signal over that sigma, I_C of a cell holding 0 and I0 over I_C at
 SAE. Signals, kicks and currents come from the read bench of the CI run of
-commit 1b606d5 on the extracted column. The offset is the sigma of 20
+commit 2deaacb on the extracted column. The offset is the sigma of 20
 samples of the sense_offset bench (no cell or reference current, extracted
 column), which runs at the corner's own temperature and supply only: ss and
 ff from that CI run, tt, sf and fs from single `signoff sim ... sense_offset`
@@ -489,17 +489,17 @@ four times the offset sigma everywhere.
 
 | Corner | End | Read errors | Signal of 0 | Signal of 1 | EQ kick | Offset sigma | Smaller / sigma | I_C | I0 / I_C |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 C | 0 | 31.7 mV | 54.8 mV | 12.4 mV (39%) | | | 5.85 uA | 14.6 |
-| tt | 105 C | 0 | 35.6 mV | 19.6 mV | 5.3 mV (27%) | | | 9.84 uA | 8.6 |
-| tt | 27 C, 1.2 V | 0 | 70.0 mV | 113 mV | 13.9 mV (20%) | 37.8 mV | 1.9 | 12.8 uA | 7.6 |
-| ss | -40 C | 0 | 11.8 mV | 20.7 mV | 11.0 mV (94%) | 34.1 mV | 0.35 | 2.67 uA | 30.8 |
-| ss | 105 C | 0 | 23.7 mV | 11.2 mV | 5.6 mV (50%) | | | 6.53 uA | 11.5 |
-| ff | -40 C | 0 | 53.5 mV | 103 mV | 14.9 mV (28%) | | | 10.7 uA | 8.4 |
-| ff | 105 C | 0 | 46.1 mV | 27.0 mV | 5.1 mV (19%) | 28.8 mV at 1.32 V | 0.94 | 13.9 uA | 6.9 |
-| sf | -40 C | 0 | 33.0 mV | 40.0 mV | 10.9 mV (33%) | 38.8 mV | 0.85 | 5.79 uA | 15.6 |
-| sf | 105 C | 0 | 32.5 mV | 14.6 mV | 3.8 mV (26%) | | | 10.2 uA | 8.3 |
-| fs | -40 C | 0 | 29.7 mV | 68.9 mV | 12.7 mV (43%) | | | 5.89 uA | 13.6 |
-| fs | 105 C | 0 | 33.1 mV | 20.3 mV | 6.7 mV (33%) | 10.8 mV | 1.9 | 9.00 uA | 9.6 |
+| tt | -40 C | 0 | 31.7 mV | 54.9 mV | 12.4 mV (39%) |  |  | 5.85 uA | 14.6 |
+| tt | 105 C | 0 | 30.9 mV | 18.1 mV | 5.2 mV (29%) |  |  | 8.95 uA | 9.39 |
+| tt | 27 C, 1.2 V | 0 | 70.1 mV | 113 mV | 13.9 mV (20%) | 37.8 mV | 1.9 | 12.8 uA | 7.55 |
+| ss | -40 C | 0 | 11.9 mV | 20.8 mV | 11.0 mV (92%) | 26.5 mV | 0.45 | 2.67 uA | 30.8 |
+| ss | 105 C | 0 | 23.7 mV | 11.2 mV | 5.6 mV (50%) |  |  | 6.53 uA | 11.5 |
+| ff | -40 C | 0 | 53.4 mV | 103 mV | 14.9 mV (28%) |  |  | 10.7 uA | 8.36 |
+| ff | 105 C | 0 | 46.1 mV | 26.9 mV | 5.0 mV (19%) | 24.5 mV at 1.32 V | 1.1 | 13.9 uA | 6.89 |
+| sf | -40 C | 0 | 33.2 mV | 40.0 mV | 10.9 mV (33%) | 38.8 mV | 0.85 | 5.79 uA | 15.6 |
+| sf | 105 C | 0 | 28.1 mV | 13.5 mV | 3.9 mV (29%) |  |  | 9.26 uA | 9.03 |
+| fs | -40 C | 0 | 29.8 mV | 68.9 mV | 12.7 mV (43%) |  |  | 5.89 uA | 13.6 |
+| fs | 105 C | 0 | 33.1 mV | 20.3 mV | 6.7 mV (33%) | 10.8 mV | 1.9 | 9.00 uA | 9.55 |
 
 Every value now reads at every corner and end on the extracted column. Until
 the VSA change the 0s at ss and -40 C read as 1 with 11.8 and 18 mV of the
@@ -508,8 +508,8 @@ about 10 mV towards the last value read, and the read bench starts every
 output latch at the opposite value (doc/failures.rst, section 1.9).
 
 The budget is missed at every corner. The signal at ss and -40 C is a quarter
-of its 50 mV, the offset sigma is three to five times what the signal can
-carry, and the EQ kick is 20 to 96% of the smaller signal against 10% (row
+of its 50 mV, the offset sigma is two to nine times what the signal can
+carry, and the EQ kick is 19 to 92% of the smaller signal against 10% (row
 eq_kick). Both offset and kick scale with the standing current in MP5 to MP8
 and MN5 to MN8, which I0 sets at 7 to 32 times the cell current. An I0 at 2
 to 4 times I_C was tried three times, behind a plain common gate, behind a
