@@ -30,11 +30,9 @@ xpor  rset vssa refset rst_n vdd 0 por
 * ------------------------------------------------------------------------------
 * The timer and its buffers are powered from vddl, so the operating point is
 * solved with the kit flops unpowered. vddl then rises in 0.2 ns, so the
-* cells settle at full supply. With a rise of 2 or 5 ns every cell of the
-* 79-cell write chain sat near mid-supply at once, and ngspice stopped with
-* timestep too small at 105 C or at ff and 1.32 V; with vddl at VDD in the
-* operating point, half of the mismatch samples at ss found none. RST_N is
-* low until 6 ns. The first clock edge comes at 15 ns.
+* cells of the write chain settle at full supply rather than crossing
+* mid-supply together (doc/failures.rst, section 1.8). RST_N is low until
+* 6 ns. The first clock edge comes at 15 ns.
 
 .param tstart=15n
 vddl vddl 0 pwl(0 0 0.2n {vdd})
